@@ -13,13 +13,13 @@
 * supplies
 vdda  vdd   0  {vdd}
 vddc  vddc  0  {vdd}
-vddd  vddd  0  {vdd}
+vddd  vddd  0  {vddd}
 vss   vss   0  0
 vmid  vmid  0  {vdd/2}
 
 * logic inputs through kit buffers
-ven   en_in  0  pwl(0 0 {t_enable} 0 {t_enable + 0.2n} {vdd})
-vdis  dis_in 0  pwl(0 {vdd} {t_release} {vdd} {t_release + 0.2n} 0)
+ven   en_in  0  pwl(0 0 {t_enable} 0 {t_enable + 0.2n} {vddd})
+vdis  dis_in 0  pwl(0 {vddd} {t_release} {vddd} {t_release + 0.2n} 0)
 xben  en_in  vss vss vddd vddd en  sky130_fd_sc_hd__buf_2
 xbdis dis_in vss vss vddd vddd dis sky130_fd_sc_hd__buf_2
 
@@ -33,18 +33,18 @@ xbdis dis_in vss vss vddd vddd dis sky130_fd_sc_hd__buf_2
 .param b3   = {floor(code/8)  - 2*floor(code/16)}
 .param b4   = {floor(code/16) - 2*floor(code/32)}
 .param b5   = {floor(code/32) - 2*floor(code/64)}
-vc0   c0   0  {b0*vdd}
-vc1   c1   0  {b1*vdd}
-vc2   c2   0  {b2*vdd}
-vc3   c3   0  {b3*vdd}
-vc4   c4   0  {b4*vdd}
-vc5   c5   0  {b5*vdd}
-vcb0  cb0  0  {(1 - b0)*vdd}
-vcb1  cb1  0  {(1 - b1)*vdd}
-vcb2  cb2  0  {(1 - b2)*vdd}
-vcb3  cb3  0  {(1 - b3)*vdd}
-vcb4  cb4  0  {(1 - b4)*vdd}
-vcb5  cb5  0  {(1 - b5)*vdd}
+vc0   c0   0  {b0*vddd}
+vc1   c1   0  {b1*vddd}
+vc2   c2   0  {b2*vddd}
+vc3   c3   0  {b3*vddd}
+vc4   c4   0  {b4*vddd}
+vc5   c5   0  {b5*vddd}
+vcb0  cb0  0  {(1 - b0)*vddd}
+vcb1  cb1  0  {(1 - b1)*vddd}
+vcb2  cb2  0  {(1 - b2)*vddd}
+vcb3  cb3  0  {(1 - b3)*vddd}
+vcb4  cb4  0  {(1 - b4)*vddd}
+vcb5  cb5  0  {(1 - b5)*vddd}
 
 * replica bank, replica and comparator under test
 xcore vmid vmid vmid vmid vmid vmid vmid vmid vrep c0 c1 c2 c3 c4 c5

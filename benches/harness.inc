@@ -5,7 +5,7 @@
 * the nets vdda, vddd and pd.
 
 * 8 MHz reference and retune pad, each through 50 ohm with 1 ns edges
-vclk  clk_src 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+vclk  clk_src 0 pulse(0 {vddd} 0 1n 1n 61.5n 125n)
 rclk  clk_src clk_ref 50
 vret  ret_src 0 0
 rret  ret_src retune 50

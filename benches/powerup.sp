@@ -12,16 +12,16 @@
 .param order=0 t_ramp=20u
 .param t_logic={order == 1 ? t_ramp : 1n}
 .param t_dip={order == 1 ? 45u : 30u}
-.param v_dip={order == 2 ? 0 : vdd}
+.param v_dip={order == 2 ? 0 : vddd}
 * The measurement starts once the last tuning of each order is done.
 .param t_step={order == 0 ? 34u : (order == 1 ? 55u : 48u)}
 .param f_tone=1Meg v_step=0.2 v_tone=0.2
 .csparam t_wake=0 t_base_from={t_step-1u} t_base_to={t_step}
-.csparam t_fit_from={t_step+3u} t_fit_to={t_step+5u} f_tone={f_tone} vsup={vdd}
+.csparam t_fit_from={t_step+3u} t_fit_to={t_step+5u} f_tone={f_tone} vsup={vddd}
 
 vdda vdda 0 pwl(0 0 {t_ramp} {vdd})
-vddd vddd 0 pwl(0 0 {t_logic} 0 {t_logic+t_ramp} {vdd} {t_dip} {vdd} {t_dip+0.5u} {v_dip}
-+               {t_dip+2u} {v_dip} {t_dip+2.5u} {vdd})
+vddd vddd 0 pwl(0 0 {t_logic} 0 {t_logic+t_ramp} {vddd} {t_dip} {vddd} {t_dip+0.5u} {v_dip}
++               {t_dip+2u} {v_dip} {t_dip+2.5u} {vddd})
 
 vpd   pd_src 0 0
 rpd   pd_src pd 50

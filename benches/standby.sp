@@ -8,8 +8,8 @@
 .csparam t_from={t_from} t_to={t_to}
 
 vdda vdda 0 pwl(0 0 {t_ramp} {vdd})
-vddd vddd 0 pwl(0 0 {t_ramp} {vdd})
-vpd   pd_src 0 pwl(0 0 {t_ramp} {vdd})
+vddd vddd 0 pwl(0 0 {t_ramp} {vddd})
+vpd   pd_src 0 pwl(0 0 {t_ramp} {vddd})
 rpd   pd_src pd 50
 
 .include benches/harness.inc

@@ -13,12 +13,12 @@ vc2 sc2 0 0
 vc3 sc3 0 0
 vc4 sc4 0 0
 vc5 sc5 0 0
-vb0 sb0 0 {vdd}
-vb1 sb1 0 {vdd}
-vb2 sb2 0 {vdd}
-vb3 sb3 0 {vdd}
-vb4 sb4 0 {vdd}
-vb5 sb5 0 {vdd}
+vb0 sb0 0 {vddd}
+vb1 sb1 0 {vddd}
+vb2 sb2 0 {vddd}
+vb3 sb3 0 {vddd}
+vb4 sb4 0 {vddd}
+vb5 sb5 0 {vddd}
 rc0 sc0 c0 100
 rc1 sc1 c1 100
 rc2 sc2 c2 100
@@ -36,7 +36,7 @@ rb5 sb5 cb5 100
 * supplies and bias
 * ------------------------------------------------------------------------
 vdda vdd 0 {vdd}
-vddd vddd 0 {vdd}
+vddd vddd 0 {vddd}
 vpd  pd 0 0
 xbias pd vddd iop icmp bias_ok vdd 0 bias
 
@@ -49,7 +49,7 @@ xbank inp inn xp xn vgp vgn outp outn vrep c0 c1 c2 c3 c4 c5 cb0 cb1 cb2 cb3 cb4
 * replica and comparator
 * ------------------------------------------------------------------------
 * Discharge released by a kit buffer 10 ns in; the comparator output goes to its logic buffer.
-vdis  dis_src 0 pwl(0 {vdd} 10n {vdd} 11n 0)
+vdis  dis_src 0 pwl(0 {vddd} 10n {vddd} 11n 0)
 xbdis dis_src 0 0 vddd vddd dis sky130_fd_sc_hd__buf_2
 ven   en 0 {vdd}
 xrep  vrep vhalf dis en vdd 0 replica
@@ -71,7 +71,7 @@ clp   lp 0 2p
 rln   outn ln 200
 cln   ln 0 2p
 
-.csparam half={vdd/2} vsup={vdd} t_release=10.5n
+.csparam half={vddd/2} vsup={vddd} t_release=10.5n
 .control
 let k = 0
 while k < 64

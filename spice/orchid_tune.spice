@@ -37,9 +37,9 @@ adut    [dcmp dret dok dpd dclk] [drdy den ddis dc5 dc4 dc3 dc2 dc1 dc0]      tu
 adac    [drdy den ddis dc5 dc4 dc3 dc2 dc1 dc0]
 +       [lrdy len ldis lc5 lc4 lc3 lc2 lc1 lc0]                                 logic_out
 
-.model logic_in  adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
+.model logic_in  adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd})
 .model tune_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tune_ctrl_cosim.vvp"]
-.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
+.model logic_out dac_bridge(out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)
 
 * ------------------------------------------------------------------------
 * code line drivers
