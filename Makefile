@@ -1,58 +1,87 @@
 # ------------------------------------------------------------------------
 # Makefile    build, benches and checks of orchid_tune
 # ------------------------------------------------------------------------
-PYTHON  ?= python3
+SYSTEM_PYTHON ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/orchid_tune.toml
 CORNER  ?= tt
 RTL     := rtl/tune_ctrl.sv
 COSIM   := build/rtl/tune_ctrl_cosim.vvp
+FRINGE  := build/fringe/rbank_core.spice
 
-.PHONY: all rtl fringe gmid tune sim test logic-test check clean
+.PHONY: all venv rtl preflight fringe gmid tune sim track-corners test logic-test check clean
 
 all: rtl fringe
 
 # ------------------------------------------------------------------------
 # builds
 # ------------------------------------------------------------------------
+# Python packages live in a virtual environment, since a system Python may
+# refuse pip.
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest gdstk==1.0.2
+	touch $@
+
 rtl: $(COSIM)
 
 $(COSIM): rtl/tune_ctrl_cosim.sv $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/tune_ctrl_cosim.sv $(RTL)
 
-# bank netlist with the poly's perimeter capacitance, for the benches
-FRINGE := build/fringe/rbank_core.spice
+# A wrong image or a missing code model only warns in ngspice and leaves the
+# logic dead, so the benches start only once tune_ctrl is seen to run.
+preflight: $(COSIM)
+	@ngspice -b tests/cases/d_cosim_preflight.sp > build/rtl/preflight.log 2>&1; \
+	if grep -q "en rose" build/rtl/preflight.log; then \
+	  echo "d_cosim preflight: tune_ctrl runs in Icarus through ngspice"; \
+	else \
+	  echo "d_cosim preflight failed: ngspice needs XSPICE with d_cosim and Icarus's" \
+	       "ivlng support (build/rtl/preflight.log)" >&2; exit 1; \
+	fi
 
+# bank netlist with the poly's perimeter capacitance, for the benches
 fringe: $(FRINGE)
 
-$(FRINGE): spice/rbank.spice tools/fringe.py
+$(FRINGE): spice/rbank.spice tools/fringe.py $(VENV)/ready
 	mkdir -p build/fringe
 	$(PYTHON) tools/fringe.py spice/rbank.spice $@
 
-gmid:
+gmid: $(VENV)/ready
 	$(PYTHON) tools/gmid.py build --out build/gmid
 
 # ------------------------------------------------------------------------
 # benches
 # ------------------------------------------------------------------------
-# The whole macro wakes, tunes and filters at one corner (CORNER=slow or fast for the others).
-tune: rtl fringe
-	signoff sim $(CONFIG) tune --corner $(CORNER)
+# The whole macro wakes, tunes and filters at one corner, nominal sample
+# (CORNER=slow or fast for the others).
+tune: preflight fringe
+	signoff sim $(CONFIG) tune --corner $(CORNER) --samples 0 > build/tune.log 2>&1 || \
+	  { cat build/tune.log; exit 1; }
+	@$(PYTHON) tools/tune_summary.py build/tune.log
 
 # One bench at one corner: make sim BENCH=thd CORNER=slow
-sim: rtl fringe
+sim: preflight fringe
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# In-use tracking at the slow and fast corners, recorded in the design review
+track-corners: preflight fringe
+	signoff sim $(CONFIG) track --corner slow --at use=1 | tee build/track-slow.log
+	signoff sim $(CONFIG) track --corner fast --at use=1 | tee build/track-fast.log
 
 # ------------------------------------------------------------------------
 # checks
 # ------------------------------------------------------------------------
-test: logic-test
+test: logic-test $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-logic-test:
+logic-test: $(VENV)/ready
 	$(PYTHON) tests/logic/run.py
 
-check: rtl fringe test
+check: preflight fringe test
 	signoff run $(CONFIG)
 
 clean:

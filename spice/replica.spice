@@ -8,79 +8,79 @@
 * 73 units of 1.00 pF. With the bank, its dummies, the discharge switch and
 * the comparator input the node holds about 76 pF.
 * Trim the count here.
-xcrep1    vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep2    vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep3    vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep4    vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep5    vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep6    vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep7    vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep8    vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep9    vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep10   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep11   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep12   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep13   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep14   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep15   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep16   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep17   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep18   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep19   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep20   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep21   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep22   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep23   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep24   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep25   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep26   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep27   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep28   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep29   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep30   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep31   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep32   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep33   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep34   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep35   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep36   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep37   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep38   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep39   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep40   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep41   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep42   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep43   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep44   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep45   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep46   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep47   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep48   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep49   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep50   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep51   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep52   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep53   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep54   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep55   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep56   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep57   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep58   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep59   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep60   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep61   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep62   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep63   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep64   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep65   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep66   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep67   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep68   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep69   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep70   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep71   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep72   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcrep73   vrep  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcrep1    vrep  vss  mim_unit
+xcrep2    vrep  vss  mim_unit
+xcrep3    vrep  vss  mim_unit
+xcrep4    vrep  vss  mim_unit
+xcrep5    vrep  vss  mim_unit
+xcrep6    vrep  vss  mim_unit
+xcrep7    vrep  vss  mim_unit
+xcrep8    vrep  vss  mim_unit
+xcrep9    vrep  vss  mim_unit
+xcrep10   vrep  vss  mim_unit
+xcrep11   vrep  vss  mim_unit
+xcrep12   vrep  vss  mim_unit
+xcrep13   vrep  vss  mim_unit
+xcrep14   vrep  vss  mim_unit
+xcrep15   vrep  vss  mim_unit
+xcrep16   vrep  vss  mim_unit
+xcrep17   vrep  vss  mim_unit
+xcrep18   vrep  vss  mim_unit
+xcrep19   vrep  vss  mim_unit
+xcrep20   vrep  vss  mim_unit
+xcrep21   vrep  vss  mim_unit
+xcrep22   vrep  vss  mim_unit
+xcrep23   vrep  vss  mim_unit
+xcrep24   vrep  vss  mim_unit
+xcrep25   vrep  vss  mim_unit
+xcrep26   vrep  vss  mim_unit
+xcrep27   vrep  vss  mim_unit
+xcrep28   vrep  vss  mim_unit
+xcrep29   vrep  vss  mim_unit
+xcrep30   vrep  vss  mim_unit
+xcrep31   vrep  vss  mim_unit
+xcrep32   vrep  vss  mim_unit
+xcrep33   vrep  vss  mim_unit
+xcrep34   vrep  vss  mim_unit
+xcrep35   vrep  vss  mim_unit
+xcrep36   vrep  vss  mim_unit
+xcrep37   vrep  vss  mim_unit
+xcrep38   vrep  vss  mim_unit
+xcrep39   vrep  vss  mim_unit
+xcrep40   vrep  vss  mim_unit
+xcrep41   vrep  vss  mim_unit
+xcrep42   vrep  vss  mim_unit
+xcrep43   vrep  vss  mim_unit
+xcrep44   vrep  vss  mim_unit
+xcrep45   vrep  vss  mim_unit
+xcrep46   vrep  vss  mim_unit
+xcrep47   vrep  vss  mim_unit
+xcrep48   vrep  vss  mim_unit
+xcrep49   vrep  vss  mim_unit
+xcrep50   vrep  vss  mim_unit
+xcrep51   vrep  vss  mim_unit
+xcrep52   vrep  vss  mim_unit
+xcrep53   vrep  vss  mim_unit
+xcrep54   vrep  vss  mim_unit
+xcrep55   vrep  vss  mim_unit
+xcrep56   vrep  vss  mim_unit
+xcrep57   vrep  vss  mim_unit
+xcrep58   vrep  vss  mim_unit
+xcrep59   vrep  vss  mim_unit
+xcrep60   vrep  vss  mim_unit
+xcrep61   vrep  vss  mim_unit
+xcrep62   vrep  vss  mim_unit
+xcrep63   vrep  vss  mim_unit
+xcrep64   vrep  vss  mim_unit
+xcrep65   vrep  vss  mim_unit
+xcrep66   vrep  vss  mim_unit
+xcrep67   vrep  vss  mim_unit
+xcrep68   vrep  vss  mim_unit
+xcrep69   vrep  vss  mim_unit
+xcrep70   vrep  vss  mim_unit
+xcrep71   vrep  vss  mim_unit
+xcrep72   vrep  vss  mim_unit
+xcrep73   vrep  vss  mim_unit
 
 * discharge switch
 * 4.5 ohm at slow, so the bank current leaves about 1 mV on vrep there

@@ -15,15 +15,22 @@ def ideal(code, error=0.0):
     conductance = 0.75 * (1 + 0.0115 * code) / (0.75 * (1 + 0.0115 * 29))
     crossing = 490e-9 / conductance
     cutoff = 1.0e6 * conductance * (1 + error)
-    return crossing, crossing + 10e-9, cutoff
+    return crossing, crossing + 10e-9, cutoff, 1.0
+
+
+def in_use(code, error=0.0):
+    """The same bank with every capacitor scaled so that the cutoff is 1 MHz."""
+    crossing, output, cutoff, _ = ideal(code)
+    scale = cutoff / 1.0e6
+    return crossing * scale, output * scale, 1.0e6 * (1 + error), scale
 
 
 def write(folder, rows):
     with open(os.path.join(folder, "track_replica.txt"), "w") as replica, \
             open(os.path.join(folder, "track_filter.txt"), "w") as lowpass:
-        for code, (crossing, output, cutoff) in rows.items():
+        for code, (crossing, output, cutoff, scale) in rows.items():
             replica.write(f"{code} {crossing:.6e} {output:.6e}\n")
-            lowpass.write(f"{code} {cutoff:.6e}\n")
+            lowpass.write(f"{code} {cutoff:.6e} {scale:.6g}\n")
 
 
 def test_perfect_tracking_has_no_spread(tmp_path):
@@ -53,13 +60,13 @@ def test_sar_code_is_largest_late_code(tmp_path):
 
 
 def test_all_early_fails(tmp_path):
-    write(tmp_path, {code: (100e-9, 110e-9, 1e6) for code in range(64)})
+    write(tmp_path, {code: (100e-9, 110e-9, 1e6, 1.0) for code in range(64)})
     assert track_spread.main([str(tmp_path)]) == 1
 
 
 def test_failed_measure_fails(tmp_path):
     rows = {code: ideal(code) for code in range(64)}
-    rows[40] = (-1.0, -1.0, 1e6)
+    rows[40] = (-1.0, -1.0, 1e6, 1.0)
     write(tmp_path, rows)
     assert track_spread.main([str(tmp_path)]) == 1
 
@@ -84,4 +91,24 @@ def test_missing_file_fails(tmp_path):
 def test_missing_filter_record_fails(tmp_path):
     write(tmp_path, {code: ideal(code) for code in range(64)})
     os.remove(tmp_path / "track_filter.txt")
+    assert track_spread.main([str(tmp_path)]) == 1
+
+
+def test_in_use_spread_and_scales(tmp_path):
+    rows = {code: in_use(code) for code in range(64)}
+    rows[7] = in_use(7, error=-0.003)
+    rows[8] = in_use(8, error=+0.002)
+    write(tmp_path, rows)
+    result = track_spread.figures(track_spread.read_codes(str(tmp_path)))
+    assert result["spread_pct"] == pytest.approx(0.5, abs=0.01)
+    assert result["scale_min"] == pytest.approx(ideal(0)[2] / 1e6, rel=1e-5)
+    assert result["scale_max"] == pytest.approx(ideal(63)[2] / 1e6, rel=1e-5)
+    assert "code_sar" not in result
+
+
+def test_missing_scale_column_fails(tmp_path):
+    write(tmp_path, {code: ideal(code) for code in range(64)})
+    lines = open(tmp_path / "track_filter.txt").read().splitlines()
+    with open(tmp_path / "track_filter.txt", "w") as handle:
+        handle.write("\n".join(" ".join(line.split()[:2]) for line in lines) + "\n")
     assert track_spread.main([str(tmp_path)]) == 1

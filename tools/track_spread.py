@@ -6,7 +6,8 @@
 
 Each line of track_replica.txt holds: code, replica crossing time (vrep reaches vhalf after the
 discharge is released, s), comparator output time (s). Each line of track_filter.txt holds:
-code, lpf -3 dB cutoff (Hz).
+code, lpf -3 dB cutoff (Hz), and the factor applied to every MIM capacitor at that code (1 at
+the corner's own capacitors; in use, the factor that brings the cutoff to 1 MHz).
 
     python3 tools/track_spread.py [RUN_FOLDER]      default: $SIGNOFF_DIR
 """
@@ -48,36 +49,47 @@ def read_table(path, width):
 
 
 def read_codes(folder):
-    """{code: (crossing, output, cutoff)} from the two records of a run folder."""
+    """{code: (crossing, output, cutoff, scale)} from the two records of a run folder."""
     replica = read_table(os.path.join(folder, "track_replica.txt"), 3)
-    lowpass = read_table(os.path.join(folder, "track_filter.txt"), 2)
-    return {code: (*replica[code], lowpass[code][0]) for code in range(CODES)}
+    lowpass = read_table(os.path.join(folder, "track_filter.txt"), 3)
+    return {code: (*replica[code], *lowpass[code]) for code in range(CODES)}
 
 
 def figures(record):
+    """Spread of crossing time times cutoff. The SAR's code and its cutoff error are given
+    only at the corner's own capacitors, where the cutoff moves with the code."""
     products = [record[code][0] * record[code][2] for code in range(CODES)]
     mean = sum(products) / CODES
+    scales = [record[code][3] for code in range(CODES)]
+    result = {
+        "spread_pct": (max(products) - min(products)) / mean * 100.0,
+        "scale_min": min(scales),
+        "scale_max": max(scales),
+    }
+    if any(scale != 1.0 for scale in scales):
+        return result
     late = [code for code in range(CODES) if record[code][1] >= SAMPLE_S]
     if not late:
         raise TrackError("the comparator fires before the sample at every code")
     code_sar = max(late)
     code_target = min(range(CODES), key=lambda code: abs(record[code][2] - TARGET_HZ))
-    return {
-        "spread_pct": (max(products) - min(products)) / mean * 100.0,
+    result.update({
         "code_sar": code_sar,
         "code_1mhz": code_target,
         "fc_sar_error_pct": (record[code_sar][2] / TARGET_HZ - 1.0) * 100.0,
         "t_cross_ns": record[code_sar][0] * 1e9,
-    }
+    })
+    return result
+
+
+FORMATS = [("spread_pct", "{:.4f}"), ("scale_min", "{:.5f}"), ("scale_max", "{:.5f}"),
+           ("code_sar", "{}"), ("code_1mhz", "{}"), ("fc_sar_error_pct", "{:.4f}"),
+           ("t_cross_ns", "{:.3f}")]
 
 
 def printed(folder):
     result = figures(read_codes(folder))
-    return [("spread_pct", f"{result['spread_pct']:.4f}"),
-            ("code_sar", f"{result['code_sar']}"),
-            ("code_1mhz", f"{result['code_1mhz']}"),
-            ("fc_sar_error_pct", f"{result['fc_sar_error_pct']:.4f}"),
-            ("t_cross_ns", f"{result['t_cross_ns']:.3f}")]
+    return [(name, text.format(result[name])) for name, text in FORMATS if name in result]
 
 
 def main(argv=None):
