@@ -11,14 +11,14 @@ vdd   vdd   0     {vdd}
 vddb  vddb  0     {vdd}
 vpd   pd    0     0
 
-* about 10 uA into each ib from a PMOS mirror fed by a kit resistor
-xbd   nbias nbias vddb  vddb sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-xbm   ibm   nbias vddb  vddb sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-xbr   nbias 0     0          sky130_fd_pr__res_high_po   w=0.35 l=130
-vib   ibm   ib    0
-xbdr  nbr   nbr   vddb  vddb sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-xbmr  ibr   nbr   vddb  vddb sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-xbrr  nbr   0     0          sky130_fd_pr__res_high_po   w=0.35 l=130
+* each op-amp takes its current from a bias block of its own, as in the macro
+xbias  pd     vddb   iob    icmp   ok    vddb 0 bias
+vib    iob    ib     0
+xbiasr pd     vddb   ibr    icmpr  okr   vddb 0 bias
+
+* comparator outputs into diodes
+xlcmp  icmp   icmp   0      0    sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlcmr  icmpr  icmpr  0      0    sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------
 * filter at code 32, loop broken at the second-stage outputs

@@ -9,10 +9,11 @@
 vdd   vdd   0     {vdd}
 vpd   pd    0     0
 
-* about 10 uA into ib from a PMOS mirror fed by a kit resistor
-xbd   nbias nbias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-xbm   ib    nbias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-xbr   nbias 0     0          sky130_fd_pr__res_high_po   w=0.35 l=130
+* ib from the bias block, whose noise reaches the op-amp as in the macro
+xbias pd    vdd   ib    icmp  ok   vdd  0 bias
+
+* comparator output into a diode
+xlcmp icmp  icmp  0     0    sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------
 * filter at code 32

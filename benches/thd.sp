@@ -9,11 +9,13 @@
 vdd   vdd   0     {vdd}
 vpd   pd    0     0
 
-* about 10 uA into each ib from a PMOS mirror fed by a kit resistor
-xbd   nbias nbias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-xbm0  ib0   nbias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-xbm63 ib63  nbias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-xbr   nbias 0     0          sky130_fd_pr__res_high_po   w=0.35 l=130
+* each op-amp takes its current from a bias block of its own, as in the macro
+xbias0  pd     vdd    ib0    icmp0  ok0   vdd 0 bias
+xbias63 pd     vdd    ib63   icmp63 ok63  vdd 0 bias
+
+* comparator outputs into diodes
+xlcmp0  icmp0  icmp0  0      0    sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlcmp63 icmp63 icmp63 0      0    sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------
 * mux source, 0.6 V differential peak at 100 kHz
