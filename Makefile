@@ -8,9 +8,10 @@ CONFIG  := signoff/orchid_tune.toml
 CORNER  ?= tt
 RTL     := rtl/tune_ctrl.sv
 COSIM   := build/rtl/tune_ctrl_cosim.vvp
-FRINGE  := build/fringe/rbank_core.spice
+FRINGE  := build/fringe/ready
+CORNERS := signoff/orchid_tune.toml crossings/crossings.toml
 
-.PHONY: all venv rtl preflight fringe gmid tune sim track-corners test logic-test check clean
+.PHONY: all venv rtl preflight fringe gmid tune sim track-corners crossings test logic-test check clean
 
 all: rtl fringe
 
@@ -43,12 +44,12 @@ preflight: $(COSIM)
 	       "ivlng support (build/rtl/preflight.log)" >&2; exit 1; \
 	fi
 
-# bank netlist with the poly's perimeter capacitance, for the benches
+# bank netlist with the poly's perimeter capacitance, one for each corner
 fringe: $(FRINGE)
 
-$(FRINGE): spice/rbank.spice tools/fringe.py $(VENV)/ready
-	mkdir -p build/fringe
-	$(PYTHON) tools/fringe.py spice/rbank.spice $@
+$(FRINGE): spice/rbank.spice tools/fringe.py $(CORNERS) signoff/*.limits.toml $(VENV)/ready
+	$(PYTHON) tools/fringe.py spice/rbank.spice build/fringe $(CORNERS)
+	touch $@
 
 gmid: $(VENV)/ready
 	$(PYTHON) tools/gmid.py build --out build/gmid
@@ -71,6 +72,18 @@ sim: preflight fringe
 track-corners: preflight fringe
 	signoff sim $(CONFIG) track --corner slow --at use=1 | tee build/track-slow.log
 	signoff sim $(CONFIG) track --corner fast --at use=1 | tee build/track-fast.log
+
+# Each block's shortest bench and the tune bench at the crossings of the
+# specification's ranges, once, outside CI
+CROSSING_BENCHES := bank loop compare startup standby opamp_start tune
+CROSSING_CASES   := slow_hot,fast_hot_low,fast_cold_high,passives_high,passives_low,analog_high,logic_high
+
+crossings: preflight fringe
+	mkdir -p build/crossings
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CASES) \
+	  --samples 0 -j 6 --out build/crossings/run | tee build/crossings/run.log
+	$(PYTHON) tools/crossings.py crossings/crossings.toml build/crossings/run \
+	  build/crossings/run.log doc/crossings.rst
 
 # ------------------------------------------------------------------------
 # checks

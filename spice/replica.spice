@@ -5,8 +5,8 @@
 .subckt replica vrep vhalf dis en vdd vss
 
 * replica capacitor
-* 73 units of 1.00 pF. With the bank, its dummies, the discharge switch and
-* the comparator input the node holds about 76 pF.
+* 146 units of 1.00 pF. With the bank, its dummies, the discharge switch and
+* the comparator input the node holds about 150 pF.
 * Trim the count here.
 xcrep1    vrep  vss  mim_unit
 xcrep2    vrep  vss  mim_unit
@@ -81,10 +81,83 @@ xcrep70   vrep  vss  mim_unit
 xcrep71   vrep  vss  mim_unit
 xcrep72   vrep  vss  mim_unit
 xcrep73   vrep  vss  mim_unit
+xcrep74   vrep  vss  mim_unit
+xcrep75   vrep  vss  mim_unit
+xcrep76   vrep  vss  mim_unit
+xcrep77   vrep  vss  mim_unit
+xcrep78   vrep  vss  mim_unit
+xcrep79   vrep  vss  mim_unit
+xcrep80   vrep  vss  mim_unit
+xcrep81   vrep  vss  mim_unit
+xcrep82   vrep  vss  mim_unit
+xcrep83   vrep  vss  mim_unit
+xcrep84   vrep  vss  mim_unit
+xcrep85   vrep  vss  mim_unit
+xcrep86   vrep  vss  mim_unit
+xcrep87   vrep  vss  mim_unit
+xcrep88   vrep  vss  mim_unit
+xcrep89   vrep  vss  mim_unit
+xcrep90   vrep  vss  mim_unit
+xcrep91   vrep  vss  mim_unit
+xcrep92   vrep  vss  mim_unit
+xcrep93   vrep  vss  mim_unit
+xcrep94   vrep  vss  mim_unit
+xcrep95   vrep  vss  mim_unit
+xcrep96   vrep  vss  mim_unit
+xcrep97   vrep  vss  mim_unit
+xcrep98   vrep  vss  mim_unit
+xcrep99   vrep  vss  mim_unit
+xcrep100  vrep  vss  mim_unit
+xcrep101  vrep  vss  mim_unit
+xcrep102  vrep  vss  mim_unit
+xcrep103  vrep  vss  mim_unit
+xcrep104  vrep  vss  mim_unit
+xcrep105  vrep  vss  mim_unit
+xcrep106  vrep  vss  mim_unit
+xcrep107  vrep  vss  mim_unit
+xcrep108  vrep  vss  mim_unit
+xcrep109  vrep  vss  mim_unit
+xcrep110  vrep  vss  mim_unit
+xcrep111  vrep  vss  mim_unit
+xcrep112  vrep  vss  mim_unit
+xcrep113  vrep  vss  mim_unit
+xcrep114  vrep  vss  mim_unit
+xcrep115  vrep  vss  mim_unit
+xcrep116  vrep  vss  mim_unit
+xcrep117  vrep  vss  mim_unit
+xcrep118  vrep  vss  mim_unit
+xcrep119  vrep  vss  mim_unit
+xcrep120  vrep  vss  mim_unit
+xcrep121  vrep  vss  mim_unit
+xcrep122  vrep  vss  mim_unit
+xcrep123  vrep  vss  mim_unit
+xcrep124  vrep  vss  mim_unit
+xcrep125  vrep  vss  mim_unit
+xcrep126  vrep  vss  mim_unit
+xcrep127  vrep  vss  mim_unit
+xcrep128  vrep  vss  mim_unit
+xcrep129  vrep  vss  mim_unit
+xcrep130  vrep  vss  mim_unit
+xcrep131  vrep  vss  mim_unit
+xcrep132  vrep  vss  mim_unit
+xcrep133  vrep  vss  mim_unit
+xcrep134  vrep  vss  mim_unit
+xcrep135  vrep  vss  mim_unit
+xcrep136  vrep  vss  mim_unit
+xcrep137  vrep  vss  mim_unit
+xcrep138  vrep  vss  mim_unit
+xcrep139  vrep  vss  mim_unit
+xcrep140  vrep  vss  mim_unit
+xcrep141  vrep  vss  mim_unit
+xcrep142  vrep  vss  mim_unit
+xcrep143  vrep  vss  mim_unit
+xcrep144  vrep  vss  mim_unit
+xcrep145  vrep  vss  mim_unit
+xcrep146  vrep  vss  mim_unit
 
 * discharge switch
-* 4.5 ohm at slow, so the bank current leaves about 1 mV on vrep there
-xdis    vrep  dis   vss   vss  sky130_fd_pr__nfet_01v8      w=160   l=0.15 nf=32 ad=23.2 as=24.65 pd=169.2 ps=179.8
+* 2.3 ohm at slow, so the bank current leaves about 1 mV on vrep there
+xdis    vrep  dis   vss   vss  sky130_fd_pr__nfet_01v8      w=320   l=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1
 
 * enable
 xen_p   enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.244 as=0.244 pd=2.26 ps=2.26

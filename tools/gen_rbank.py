@@ -7,16 +7,23 @@ import sys
 # ------------------------------------------------------------------------
 # bank sizes
 # ------------------------------------------------------------------------
-# One res_high_po unit of about 34.4 kohm. The fixed part is 11 strings of
+# One res_high_po unit of about 17.2 kohm. The fixed part is 11 strings of
 # 4 units, section k holds 2^(5-k) units in series. Switches are
 # (width, fingers) at L 0.35, scaled with their section for an equal Ron share.
 UNIT_W = 0.35
-UNIT_L = 33.53
+UNIT_L = 16.28
 FIXED_STRINGS = 11
 FIXED_UNITS = 4
 SWITCH_L = 0.35
-NSWITCH = {5: (112, 16), 4: (56, 8), 3: (28, 4), 2: (14, 2), 1: (7, 1), 0: (3.5, 1)}
-PSWITCH = {5: (28, 16), 4: (14, 8), 3: (7, 4), 2: (3.5, 2), 1: (1.75, 1), 0: (0.88, 1)}
+NSWITCH = {5: (224, 32), 4: (112, 16), 3: (56, 8), 2: (28, 4), 1: (14, 2), 0: (7, 1)}
+PSWITCH = {5: (56, 16), 4: (28, 8), 3: (14, 4), 2: (7, 2), 1: (3.5, 1), 0: (1.75, 1)}
+
+# Dummy channels on vrep are half the size of the replica's switches. With
+# full-size dummies the fixed capacitance on vrep made the in-use product of
+# crossing time and cutoff fall by about 1 % over the codes, and with none the
+# switches' channels made it rise by about 0.45 %.
+NDUMMY = {bit: (w / 2, max(nf // 2, 1)) for bit, (w, nf) in NSWITCH.items()}
+PDUMMY = {bit: (w / 2, max(nf // 2, 1)) for bit, (w, nf) in PSWITCH.items()}
 
 # (name, end a, end b) of the seven banks; switches sit at end b
 FILTER_BANKS = [("x1p", "inp", "xp"), ("x1n", "inn", "xn"), ("x2p", "xp", "vgp"),
@@ -56,7 +63,7 @@ def unit(name, n1, n2):
 def bank_lines():
     out = [RULE, "* rbank", RULE,
            ".subckt rbank a b c0 c1 c2 c3 c4 c5 cb0 cb1 cb2 cb3 cb4 cb5 vdd vss", ""]
-    out.append(f"* fixed part, {FIXED_STRINGS} strings of {FIXED_UNITS} units (12.5 kohm)")
+    out.append(f"* fixed part, {FIXED_STRINGS} strings of {FIXED_UNITS} units (6.25 kohm)")
     for string in range(FIXED_STRINGS):
         nodes = ["a"] + [f"f{string}_{i}" for i in range(1, FIXED_UNITS)] + ["b"]
         for i in range(FIXED_UNITS):
@@ -99,12 +106,12 @@ def core_lines():
             f"{name:<6} {a:<4} {b:<4} {codes} rbank",
             "",
             "* dummy channels on vrep",
-            "* Each replica switch has a twin with drain and source on vrep, driven by the",
-            "* complement, so one of the two channels always loads vrep and the node",
-            "* capacitance does not change with the code."]
+            "* Each replica switch has a half-size twin with drain and source on vrep,",
+            "* driven by the complement, which sets how far the node's capacitance",
+            "* moves with the code."]
     for bit in range(5, -1, -1):
-        w, nf = NSWITCH[bit]
-        pw, pnf = PSWITCH[bit]
+        w, nf = NDUMMY[bit]
+        pw, pnf = PDUMMY[bit]
         out.append(fet(f"xdn{bit}", "vrep", f"cb{bit}", "vrep", "vss", "nfet_01v8_lvt", w, nf))
         out.append(fet(f"xdp{bit}", "vrep", f"c{bit}", "vrep", "vdd", "pfet_01v8", pw, pnf))
     out += ["", ".ends rbank_core"]

@@ -1,0 +1,76 @@
+# ------------------------------------------------------------------------
+# test_fringe.py    known answers for the poly perimeter capacitance
+# ------------------------------------------------------------------------
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import fringe  # noqa: E402
+
+NETLIST = """* two units
+.subckt pair a b vss
+xr1 a m vss sky130_fd_pr__res_high_po w=0.35 l=16.28
+xr2 m b vss sky130_fd_pr__res_high_po
++ w=0.35 l=16.28
+.ends pair
+"""
+
+
+def kit(root, res, cap, value):
+    path = root / fringe.CORNER_FILES.format(res=res, cap=cap)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f".param\n+ crpf_precision = 1.06e-04\n+ {fringe.COEFFICIENT} = {value} ; F/m\n")
+
+
+def test_half_perimeter_at_each_end():
+    text, count = fringe.add_fringe(NETLIST, 5.04e-11)
+    assert count == 2
+    caps = [line.split() for line in text.splitlines() if line.startswith("cf")]
+    assert [cap[:3] for cap in caps] == [["cfar1", "a", "vss"], ["cfbr1", "m", "vss"],
+                                         ["cfar2", "m", "vss"], ["cfbr2", "b", "vss"]]
+    # (16.28 + 2 x 2.08 + 0.35) um x 50.4 fF/mm, once per end
+    assert float(caps[0][3]) == pytest.approx(1.0478e-15, rel=1e-3)
+
+
+def test_corner_picks_its_own_file(tmp_path):
+    config = tmp_path / "limits.toml"
+    config.write_text('[[corner]]\nname = "tt"\n\n[[corner]]\nname = "slow"\n'
+                      'res = "high"\ncap = "high"\n')
+    top = tmp_path / "top.toml"
+    top.write_text(f'include = "{config}"\n')
+    kit(tmp_path, "typical", "typical", 5.04e-11)
+    kit(tmp_path, "high", "high", 5.59e-11)
+    found = fringe.corners(str(top))
+    assert found == {"tt": ("typical", "typical"), "slow": ("high", "high")}
+    assert fringe.coefficient("high", "high", str(tmp_path)) == 5.59e-11
+    assert fringe.coefficient("typical", "typical", str(tmp_path)) == 5.04e-11
+
+
+def test_missing_coefficient_fails(tmp_path):
+    path = tmp_path / fringe.CORNER_FILES.format(res="low", cap="low")
+    path.parent.mkdir(parents=True)
+    path.write_text(".param crpf_precision = 1.06e-04\n")
+    with pytest.raises(fringe.FringeError):
+        fringe.coefficient("low", "low", str(tmp_path))
+
+
+def test_missing_kit_file_fails(tmp_path):
+    with pytest.raises(fringe.FringeError):
+        fringe.coefficient("nokit", "typical", str(tmp_path))
+
+
+def test_resistor_without_length_fails():
+    with pytest.raises(fringe.FringeError):
+        fringe.add_fringe("xr1 a b vss sky130_fd_pr__res_high_po w=0.35\n", 5.04e-11)
+
+
+def test_multiplied_resistor_fails():
+    with pytest.raises(fringe.FringeError):
+        fringe.add_fringe("xr1 a b vss sky130_fd_pr__res_high_po w=0.35 l=10 m=2\n", 5.04e-11)
+
+
+def test_netlist_without_resistor_fails():
+    with pytest.raises(fringe.FringeError):
+        fringe.add_fringe("xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n", 5.04e-11)
