@@ -13,7 +13,8 @@ import csv
 import os
 import re
 import sys
-import tomllib
+
+import configs
 
 BENCHES = ["bank", "loop", "compare", "startup", "standby", "opamp_start", "tune"]
 LOCKED_CORNERS = {"tt", "slow", "fast"}
@@ -26,24 +27,11 @@ class CrossingError(Exception):
 # ------------------------------------------------------------------------
 # configuration
 # ------------------------------------------------------------------------
-def load(config, seen=None):
-    """Corners and rows of a configuration and the files it includes."""
-    seen = set() if seen is None else seen
-    if config in seen:
-        return [], []
-    seen.add(config)
+def load(config):
     try:
-        with open(config, "rb") as handle:
-            data = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CrossingError(f"{config}: {error}")
-    corners, rows = [], []
-    includes = data.get("include", [])
-    for path in [includes] if isinstance(includes, str) else includes:
-        more_corners, more_rows = load(path, seen)
-        corners += more_corners
-        rows += more_rows
-    return corners + data.get("corner", []), rows + data.get("spec", [])
+        return configs.load(config)
+    except configs.ConfigError as error:
+        raise CrossingError(str(error))
 
 
 def conditions(corner):

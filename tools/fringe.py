@@ -18,7 +18,8 @@ writes OUT_DIR/CORNER/rbank_core.spice for every corner named in the configurati
 import os
 import re
 import sys
-import tomllib
+
+import configs
 
 MODEL = "sky130_fd_pr__res_high_po"
 COEFFICIENT = "crpfsw_precision_1_1"
@@ -33,24 +34,14 @@ class FringeError(Exception):
 # ------------------------------------------------------------------------
 # corners and the kit's coefficient
 # ------------------------------------------------------------------------
-def corners(config, seen=None):
+def corners(config):
     """{name: (res, cap)} of every corner in a configuration and the files it includes."""
-    seen = set() if seen is None else seen
-    if config in seen:
-        return {}
-    seen.add(config)
     try:
-        with open(config, "rb") as handle:
-            data = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise FringeError(f"{config}: {error}")
-    found = {}
-    includes = data.get("include", [])
-    for path in [includes] if isinstance(includes, str) else includes:
-        found.update(corners(path, seen))
-    for corner in data.get("corner", []):
-        found[corner["name"]] = (corner.get("res", "typical"), corner.get("cap", "typical"))
-    return found
+        found, _ = configs.load(config)
+    except configs.ConfigError as error:
+        raise FringeError(str(error))
+    return {corner["name"]: (corner.get("res", "typical"), corner.get("cap", "typical"))
+            for corner in found}
 
 
 def coefficient(res, cap, pdk_root):
