@@ -7,7 +7,7 @@ CORNER  ?= tt
 RTL     := rtl/tune_ctrl.sv
 COSIM   := build/rtl/tune_ctrl_cosim.vvp
 
-.PHONY: all rtl fringe gmid tune sim test logic-test check clean
+.PHONY: all rtl fringe gmid layout extract tune sim test logic-test check clean
 
 all: rtl fringe
 
@@ -31,6 +31,54 @@ $(FRINGE): spice/rbank.spice tools/fringe.py
 
 gmid:
 	$(PYTHON) tools/gmid.py build --out build/gmid
+
+# ------------------------------------------------------------------------
+# drawn core
+# ------------------------------------------------------------------------
+VENV       := build/venv
+GDSTK      := $(VENV)/gdstk-1.0.2
+GDS        := build/gds/rbank_core.gds
+PYTHON_EXE ?= python3
+
+layout: $(GDS)
+
+$(GDSTK):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q gdstk==1.0.2
+	touch $@
+
+$(GDS): tools/layout_rbank.py tools/gen_rbank.py $(GDSTK)
+	$(VENV)/bin/python tools/layout_rbank.py $@
+
+# Magic's extraction of the core, with the poly's perimeter capacitance added
+# at the res/cap setting of each corner of the locked limits
+EXTRACTED := $(foreach corner,tt slow fast,build/fringe/$(corner)/rbank_core_extracted.spice)
+
+extract: $(EXTRACTED)
+
+# The configuration signs off on the netlist made here, so Magic's own is
+# asked for with that entry emptied.
+build/extracted/rbank_core.spice: $(GDS) spice/rbank.spice
+	signoff extract -D extracted= signoff/rbank_core.toml rbank_core
+
+build/fringe/tt/rbank_core_extracted.spice: build/extracted/rbank_core.spice tools/fringe.py
+	mkdir -p $(@D)
+	$(PYTHON) tools/fringe.py $< $@ typical
+
+build/fringe/slow/rbank_core_extracted.spice: build/extracted/rbank_core.spice tools/fringe.py
+	mkdir -p $(@D)
+	$(PYTHON) tools/fringe.py $< $@ high
+
+build/fringe/fast/rbank_core_extracted.spice: build/extracted/rbank_core.spice tools/fringe.py
+	mkdir -p $(@D)
+	$(PYTHON) tools/fringe.py $< $@ low
+
+# picture of the core for the datasheet, drawn by KLayout's own Python
+doc/rbank_core_layout.png: $(GDS)
+	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); \
+	view.load_layout(sys.argv[1], 0); view.load_layer_props(sys.argv[3]); view.max_hier(); \
+	view.zoom_fit(); view.save_image(sys.argv[2], 560, 700)' \
+	$(GDS) $@ $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # ------------------------------------------------------------------------
 # benches
