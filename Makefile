@@ -43,7 +43,7 @@ PYTHON_EXE ?= python3
 layout: $(GDS)
 
 $(GDSTK):
-	python3 -m venv $(VENV)
+	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q gdstk==1.0.2
 	touch $@
 
