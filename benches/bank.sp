@@ -31,10 +31,12 @@ vcb5  cb5   0     {(1 - b5)*vddd}
 * ------------------------------------------------------------------------
 * bank ends, each through 100 ohm
 * ------------------------------------------------------------------------
-* Every switch end sits at vdd/2 with 0.1 V across its bank, as in the filter
-* at rest. R2 shares node x with R1 and R3, so side 0 measures R1, R3 and the
-* replica and side 1 lifts x by 0.1 V to measure R2. Each bank's current is
-* read at an end that no other bank reaches: in, out, vg and vrep.
+* Each bank is measured with its switch end at vdd/2, as in the filter at rest
+* and in the replica at its threshold. A filter bank sees 0.1 V across, and the
+* replica, whose end a is vdd, sees vdd/2. R2 shares node x with R1 and R3, so
+* side 0 measures R1, R3 and the replica and side 1 lifts x by 0.1 V to measure
+* R2. Each bank's current is read at an end that no other bank reaches (in,
+* out, vg and vrep).
 vinp  sinp  0     {vdd/2 + 0.1 + 0.1*side}
 vinn  sinn  0     {vdd/2 + 0.1 + 0.1*side}
 vxp   sxp   0     {vdd/2 + 0.1*side}

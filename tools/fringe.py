@@ -23,8 +23,8 @@ HEAD_UM = 2.08
 VARIANT = re.compile(re.escape(MODEL) + r"_(\d+)p(\d+)")
 
 # crpfsw_precision_1_1 in F/m from the kit's res/cap files. Its res-high/cap-high file
-# sets neither poly term, so the parameter is undefined there and the typical value
-# stands, as it does for the kit's own area term.
+# sets no poly parameter, so ngspice stops on the name there and the typical value is
+# written instead.
 PER_METRE = {"low": 4.67e-11, "typical": 5.04e-11, "high": 5.04e-11}
 
 
