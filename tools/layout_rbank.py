@@ -48,10 +48,11 @@ SD          = 0.29                       # source or drain between gates
 PORTS = ("inp inn xp xn vgp vgn outp outn vrep c0 c1 c2 c3 c4 c5 "
          "cb0 cb1 cb2 cb3 cb4 cb5 vdd vss").split()
 
-# Banks from the outside of a half row to its middle; the replica sits in the
-# middle, so its one-unit section 5 takes the centre slot of the array.
-BANKS = [bank.FILTER_BANKS[i] for i in (0, 2, 4)] + [bank.REPLICA_BANK] + \
-        [bank.FILTER_BANKS[i] for i in (5, 3, 1)]
+# Banks from the outside of a half row to its middle. The two halves of each
+# filter resistor sit next to each other, so their straps are about as long.
+# The replica sits in the middle, so its one-unit section 5 takes the centre
+# slot of the array.
+BANKS = bank.FILTER_BANKS[:3] + [bank.REPLICA_BANK] + bank.FILTER_BANKS[3:]
 
 cell = gdstk.Cell("rbank_core")
 
