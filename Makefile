@@ -8,12 +8,14 @@ CONFIG  := signoff/orchid_tune.toml
 CORNER  ?= tt
 RTL     := rtl/tune_ctrl.sv
 COSIM   := build/rtl/tune_ctrl_cosim.vvp
+GDS     := build/gds/rbank_core.gds
+MAGIC   := build/extracted/rbank_core.spice
 FRINGE  := build/fringe/ready
 CORNERS := signoff/orchid_tune.toml crossings/crossings.toml
 
-.PHONY: all venv rtl preflight fringe gmid tune sim track-corners crossings test logic-test check clean
+.PHONY: all venv rtl preflight layout fringe gmid tune sim track-corners crossings test logic-test check clean
 
-all: rtl fringe
+all: rtl layout fringe
 
 # ------------------------------------------------------------------------
 # builds
@@ -44,15 +46,37 @@ preflight: $(COSIM)
 	       "ivlng support (build/rtl/preflight.log)" >&2; exit 1; \
 	fi
 
-# bank netlist with the poly's perimeter capacitance, one for each corner
-fringe: $(FRINGE)
-
-$(FRINGE): spice/rbank.spice tools/fringe.py $(CORNERS) signoff/*.limits.toml $(VENV)/ready
-	$(PYTHON) tools/fringe.py spice/rbank.spice build/fringe $(CORNERS)
-	touch $@
-
 gmid: $(VENV)/ready
 	$(PYTHON) tools/gmid.py build --out build/gmid
+
+# ------------------------------------------------------------------------
+# drawn core
+# ------------------------------------------------------------------------
+layout: $(GDS)
+
+$(GDS): tools/layout_rbank.py tools/gen_rbank.py $(VENV)/ready
+	$(PYTHON) tools/layout_rbank.py $@
+
+# The configuration signs off on the netlist made from this one below, so
+# Magic's own is asked for with that entry emptied.
+$(MAGIC): $(GDS) spice/rbank.spice
+	signoff extract -D extracted= signoff/rbank_core.toml rbank_core
+
+# Magic's extraction with the poly's perimeter capacitance, one for each corner
+fringe: $(FRINGE)
+
+$(FRINGE): $(MAGIC) tools/fringe.py $(CORNERS) signoff/*.limits.toml $(VENV)/ready
+	$(PYTHON) tools/fringe.py $(MAGIC) 'build/fringe/{corner}/rbank_core_extracted.spice' $(CORNERS)
+	touch $@
+
+# picture of the core for the datasheet, drawn by KLayout's own Python
+PYTHON_EXE ?= python3
+
+doc/rbank_core_layout.png: $(GDS)
+	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); \
+	view.load_layout(sys.argv[1], 0); view.load_layer_props(sys.argv[3]); view.max_hier(); \
+	view.zoom_fit(); view.save_image(sys.argv[2], 560, 700)' \
+	$(GDS) $@ $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # ------------------------------------------------------------------------
 # benches
@@ -94,8 +118,12 @@ test: logic-test $(VENV)/ready
 logic-test: $(VENV)/ready
 	$(PYTHON) tests/logic/run.py
 
+# Both configurations run, and a failure of the first does not hide the second.
 check: preflight fringe test
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run signoff/rbank_core.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build spec

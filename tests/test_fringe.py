@@ -74,3 +74,47 @@ def test_multiplied_resistor_fails():
 def test_netlist_without_resistor_fails():
     with pytest.raises(fringe.FringeError):
         fringe.add_fringe("xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n", 5.04e-11)
+
+
+EXTRACTED = "X7 net_1 x1p_s5 vss sky130_fd_pr__res_high_po_0p35 l=16.28\n"
+
+
+def test_extracted_variant_takes_width_from_its_name():
+    text, count = fringe.add_fringe(EXTRACTED, 5.04e-11)
+    caps = [line.split() for line in text.splitlines() if line.startswith("cf")]
+    assert count == 1
+    assert [cap[1] for cap in caps] == ["net_1", "x1p_s5"]
+    assert float(caps[0][3]) == pytest.approx(1.0478e-15, rel=1e-3)
+
+
+def test_wider_variant_counts_its_width():
+    text, _ = fringe.add_fringe(EXTRACTED.replace("0p35", "1p41"), 5.04e-11)
+    value = float(text.splitlines()[1].split()[3])
+    assert value == pytest.approx((16.28 + 4.16 + 1.41) * 5.04e-17, rel=1e-3)
+
+
+def test_variant_with_other_width_fails():
+    with pytest.raises(fringe.FringeError):
+        fringe.add_fringe(EXTRACTED.replace("l=16.28", "w=0.69 l=16.28"), 5.04e-11)
+
+
+def test_output_without_corner_is_refused(tmp_path):
+    source = tmp_path / "unit.spice"
+    source.write_text(EXTRACTED)
+    assert fringe.main(["fringe.py", str(source), str(tmp_path / "out.spice"), "x.toml"]) == 2
+
+
+def test_one_file_for_each_corner(tmp_path, monkeypatch):
+    source = tmp_path / "unit.spice"
+    source.write_text(EXTRACTED)
+    config = tmp_path / "limits.toml"
+    config.write_text('[[corner]]\nname = "tt"\n\n[[corner]]\nname = "fast"\n'
+                      'res = "low"\ncap = "low"\n')
+    kit(tmp_path, "typical", "typical", 5.04e-11)
+    kit(tmp_path, "low", "low", 4.67e-11)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    pattern = str(tmp_path / "out" / "{corner}" / "core.spice")
+    assert fringe.main(["fringe.py", str(source), pattern, str(config)]) == 0
+    fast = (tmp_path / "out" / "fast" / "core.spice").read_text()
+    assert "4.670e-11" in fast.splitlines()[0]
+    assert float(fast.splitlines()[2].split()[3]) == pytest.approx(20.79 * 4.67e-17, rel=1e-3)

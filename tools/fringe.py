@@ -11,9 +11,9 @@ end, with the coefficient given per res/cap corner in the kit's ngspice r+c file
 combined library that the benches load leaves the coefficient out of some corners, so the
 value is read from those files here and written into each corner's copy as a number.
 
-    python3 tools/fringe.py NETLIST OUT_DIR CONFIG [CONFIG ...]
+    python3 tools/fringe.py NETLIST OUT CONFIG [CONFIG ...]
 
-writes OUT_DIR/CORNER/rbank_core.spice for every corner named in the configurations.
+writes OUT, a path with {corner} in it, for every corner named in the configurations.
 """
 import os
 import re
@@ -22,6 +22,9 @@ import sys
 import configs
 
 MODEL = "sky130_fd_pr__res_high_po"
+
+# Magic extracts the fixed-width variants (sky130_fd_pr__res_high_po_0p35) with l only
+VARIANT = re.compile(re.escape(MODEL) + r"_(\d+)p(\d+)")
 COEFFICIENT = "crpfsw_precision_1_1"
 HEAD_UM = 2.08
 CORNER_FILES = "sky130A/libs.tech/ngspice/r+c/res_{res}__cap_{cap}.spice"
@@ -86,7 +89,8 @@ def fringe_lines(line, number_of_line, farad_per_metre):
     fields = line.split()
     if not fields or not fields[0].lower().startswith("x"):
         return []
-    models = [index for index, field in enumerate(fields) if field.lower() == MODEL]
+    models = [index for index, field in enumerate(fields)
+              if field.lower() == MODEL or VARIANT.fullmatch(field.lower())]
     if not models:
         return []
     where = f"line {number_of_line} ({fields[0]})"
@@ -97,6 +101,11 @@ def fringe_lines(line, number_of_line, farad_per_metre):
         if "=" in field:
             key, value = field.split("=", 1)
             values[key.lower()] = value
+    variant = VARIANT.fullmatch(fields[4].lower())
+    if variant:
+        fixed = f"{variant.group(1)}.{variant.group(2)}"
+        if micrometres(values.setdefault("w", fixed), where) != float(fixed):
+            raise FringeError(f"{where}: w {values['w']} on the {fixed} um variant")
     if "w" not in values or "l" not in values:
         raise FringeError(f"{where}: no w or l")
     if "m" in values and micrometres(values["m"], where) != 1:
@@ -125,10 +134,10 @@ def add_fringe(text, farad_per_metre):
 
 
 def main(argv):
-    if len(argv) < 4:
+    if len(argv) < 4 or "{corner}" not in argv[2]:
         print(__doc__.strip().splitlines()[-3].strip(), file=sys.stderr)
         return 2
-    netlist, out_dir, configs = argv[1], argv[2], argv[3:]
+    netlist, pattern, configs = argv[1], argv[2], argv[3:]
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     try:
         text = open(netlist).read()
@@ -140,8 +149,9 @@ def main(argv):
         for name, (res, cap) in sorted(found.items()):
             value = coefficient(res, cap, pdk_root)
             body, count = add_fringe(text, value)
-            os.makedirs(os.path.join(out_dir, name), exist_ok=True)
-            with open(os.path.join(out_dir, name, "rbank_core.spice"), "w") as handle:
+            path = pattern.format(corner=name)
+            os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+            with open(path, "w") as handle:
                 handle.write(f"* written by tools/fringe.py from {netlist} for corner {name} "
                              f"(res {res}, cap {cap}): {count} resistors with "
                              f"{COEFFICIENT} = {value:.3e} F/m\n")

@@ -10,13 +10,15 @@ import sys
 # One res_high_po unit of about 17.2 kohm. The fixed part is 11 strings of
 # 4 units, section k holds 2^(5-k) units in series. Switches are
 # (width, fingers) at L 0.35, scaled with their section for an equal Ron share.
+# The nfet and the pfet of a switch have as many fingers, which the drawn cell
+# aligns.
 UNIT_W = 0.35
 UNIT_L = 16.28
 FIXED_STRINGS = 11
 FIXED_UNITS = 4
 SWITCH_L = 0.35
 NSWITCH = {5: (224, 32), 4: (112, 16), 3: (56, 8), 2: (28, 4), 1: (14, 2), 0: (7, 1)}
-PSWITCH = {5: (56, 16), 4: (28, 8), 3: (14, 4), 2: (7, 2), 1: (3.5, 1), 0: (1.75, 1)}
+PSWITCH = {5: (56, 32), 4: (28, 16), 3: (14, 8), 2: (7, 4), 1: (3.5, 2), 0: (1.75, 1)}
 
 # Dummy channels on vrep are half the size of the replica's switches. With
 # full-size dummies the fixed capacitance on vrep made the in-use product of
