@@ -65,8 +65,8 @@ $(MAGIC): $(GDS) spice/rbank.spice
 # Magic's extraction with the poly's perimeter capacitance, one for each corner
 fringe: $(FRINGE)
 
-$(FRINGE): $(MAGIC) tools/fringe.py $(CORNERS) signoff/*.limits.toml $(VENV)/ready
-	$(PYTHON) tools/fringe.py $(MAGIC) 'build/fringe/{corner}/rbank_core_extracted.spice' $(CORNERS)
+$(FRINGE): $(MAGIC) tools/core_netlist.py $(CORNERS) signoff/*.limits.toml $(VENV)/ready
+	$(PYTHON) tools/core_netlist.py $(MAGIC) 'build/fringe/{corner}/rbank_core_extracted.spice' $(CORNERS)
 	touch $@
 
 # picture of the core for the datasheet, drawn by KLayout's own Python

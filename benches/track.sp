@@ -4,55 +4,64 @@
 * use = 0: every code at the corner's own capacitors.
 * use = 1: at each code every 1 pF unit of the filter and the replica is
 * scaled by one factor, as a process shift would scale it, so that the
-* lpf's cutoff sits at 1 MHz.
+* lpf's cutoff sits within 1 % of 1 MHz.
 .param use = 0
 .include benches/track_circuit.inc
+
+* The operating point converges only by gmin stepping, so the plain Newton
+* attempt, which takes three times as long to fail, is skipped.
+.option noopiter
 .csparam in_use = {use} edge = {sw_cap_mim_dw*1e6}
 
 .control
+* Figures carried from one code to the next are kept in variables, since
+* every analysis starts a plot of its own.
 let side = 22.21
+set scale_now = 1
+set fc_last = 1e6
 let k = 0
 while k < 64
+
+  * In use, each code's factor is predicted from the last code's cutoff and
+  * the bank's nominal 1.15 % step, so the cutoff lands near 1 MHz with one
+  * reset. The first code finds its factor from a run at the corner's own units.
+  let unit_scale = $scale_now
+  if in_use > 0.5 and k > 0
+    let unit_scale = $scale_now * $fc_last / 1e6 * (1 + 0.0115 * k) / (1 + 0.0115 * (k - 1))
+  end
+  set scale_now = "$&unit_scale"
+  let side_scaled = (side + edge) * sqrt(unit_scale) - edge
   alterparam code = $&k
-  alterparam mim_unit side = $&side
+  alterparam mim_unit side = $&side_scaled
   reset
   save v(outp) v(outn) v(comp_b) v(vrep) v(vhalf)
-  let unit_scale = 1
 
-  * cutoff, -3 dB from the gain at 1 Hz, found coarse and then on a fine grid
-  let f_coarse = -1
+  * cutoff, -3 dB from the gain at 10 kHz, on a grid of 1.2 % steps
   let fc = -1
-  ac dec 20 1 10Meg
+  ac dec 200 10k 2Meg
   let gain = db(v(outp) - v(outn))
   let g3 = gain[0] - 3.0103
-  set reference = "$&g3"
-  meas ac f_coarse when gain=$reference fall=1
-  let f_low = 0.97 * f_coarse
-  let f_high = 1.03 * f_coarse
-  ac lin 61 $&f_low $&f_high
-  let gain = db(v(outp) - v(outn))
-  meas ac fc when gain=$reference fall=1
-
-  * in use, units scaled to bring the cutoff to 1 MHz
-  if in_use > 0.5
-    let unit_scale = fc / 1e6
-    let side_scaled = (side + edge) * sqrt(unit_scale) - edge
+  meas ac fc when gain=$&g3 fall=1
+  if in_use > 0.5 and k = 0
+    let first_scale = fc / 1e6
+    set scale_now = "$&first_scale"
+    let side_scaled = (side + edge) * sqrt(first_scale) - edge
     alterparam mim_unit side = $&side_scaled
     reset
     save v(outp) v(outn) v(comp_b) v(vrep) v(vhalf)
     let fc = -1
-    ac dec 20 1 10Meg
+    ac dec 200 10k 2Meg
     let gain = db(v(outp) - v(outn))
     let g3 = gain[0] - 3.0103
-    set reference = "$&g3"
-    ac lin 61 0.97Meg 1.03Meg
-    let gain = db(v(outp) - v(outn))
-    meas ac fc when gain=$reference fall=1
+    meas ac fc when gain=$&g3 fall=1
   end
-  echo "$&k $&fc $&unit_scale" >> track_filter.txt
+  set fc_last = "$&fc"
+  echo "$&k $&fc $scale_now" >> track_filter.txt
 
   * replica charge from the release of the discharge switch
-  tran 2n 800n 0 2n
+  alter ven dc = $&logic
+  alter vpdf dc = $&analog
+  tran 5n 800n 0 5n
   let t_vrep = -1
   let t_comp = -1
   meas tran t_vrep when v(vrep)=v(vhalf) rise=1

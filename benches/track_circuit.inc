@@ -2,6 +2,10 @@
 * track_circuit.inc    banks, replica, comparator and lpf for tracking
 * ------------------------------------------------------------------------
 * The including deck sets the code with alterparam code = K and a reset.
+* The deck's values suit the AC runs, with the comparator and the divider off.
+* For the replica's transient the deck turns them on and powers the lpf down,
+* since no signal runs through the filter then and the op-amp's operating
+* point is found only by gmin stepping.
 .include spice/lpf.spice
 
 * ------------------------------------------------------------------------
@@ -59,7 +63,7 @@ xbank inp inn xp xn vgp vgn outp outn vrep c0 c1 c2 c3 c4 c5 cb0 cb1 cb2 cb3 cb4
 * Discharge released by a kit buffer 10 ns in; the comparator output goes to its logic buffer.
 vdis  dis_src 0 pwl(0 {vddd} 10n {vddd} 11n 0)
 xbdis dis_src 0 0 vddd vddd dis sky130_fd_sc_hd__buf_2
-ven   en 0 {vddd}
+ven   en 0 0
 xrep  vrep vhalf dis en vdd 0 replica
 xcmp  vrep vhalf comp en icmp vdd 0 comparator
 xbcmp comp 0 0 vddd vddd comp_b sky130_fd_sc_hd__buf_2
@@ -73,10 +77,11 @@ vinp  sp cm dc 0 ac 0.5
 vinn  sn cm dc 0 ac -0.5
 rinp  sp inp 100
 rinn  sn inn 100
-xlpf  xp xn vgp vgn outp outn iop pd vdd 0 lpf
+vpdf  pdf 0 0
+xlpf  xp xn vgp vgn outp outn iop pdf vdd 0 lpf
 rlp   outp lp 200
 clp   lp 0 2p
 rln   outn ln 200
 cln   ln 0 2p
 
-.csparam half={vddd/2} t_release=10.5n
+.csparam half={vddd/2} t_release=10.5n logic={vddd} analog={vdd}

@@ -112,3 +112,10 @@ def test_missing_scale_column_fails(tmp_path):
     with open(tmp_path / "track_filter.txt", "w") as handle:
         handle.write("\n".join(" ".join(line.split()[:2]) for line in lines) + "\n")
     assert track_spread.main([str(tmp_path)]) == 1
+
+
+def test_in_use_cutoff_off_target_fails(tmp_path):
+    rows = {code: in_use(code) for code in range(64)}
+    rows[20] = in_use(20, error=0.015)
+    write(tmp_path, rows)
+    assert track_spread.main([str(tmp_path)]) == 1

@@ -20,12 +20,13 @@ SWITCH_L = 0.35
 NSWITCH = {5: (224, 32), 4: (112, 16), 3: (56, 8), 2: (28, 4), 1: (14, 2), 0: (7, 1)}
 PSWITCH = {5: (56, 32), 4: (28, 16), 3: (14, 8), 2: (7, 4), 1: (3.5, 2), 0: (1.75, 1)}
 
-# Dummy channels on vrep are half the size of the replica's switches. With
-# full-size dummies the fixed capacitance on vrep made the in-use product of
-# crossing time and cutoff fall by about 1 % over the codes, and with none the
-# switches' channels made it rise by about 0.45 %.
-NDUMMY = {bit: (w / 2, max(nf // 2, 1)) for bit, (w, nf) in NSWITCH.items()}
-PDUMMY = {bit: (w / 2, max(nf // 2, 1)) for bit, (w, nf) in PSWITCH.items()}
+# Dummy channels on vrep are a quarter of the size of the replica's switches.
+# On the drawn core, at the typical corner, half-size dummies left the
+# in-use product of crossing time and cutoff falling by about 0.2 % over the
+# codes, where the filter's switch nodes already pull it down at the high
+# bits, and with none the switches' channels made it rise by about 0.45 %.
+NDUMMY = {bit: (w / 4, max(nf // 4, 1)) for bit, (w, nf) in NSWITCH.items()}
+PDUMMY = {bit: (w / 4, max(nf // 4, 1)) for bit, (w, nf) in PSWITCH.items()}
 
 # (name, end a, end b) of the seven banks; switches sit at end b
 FILTER_BANKS = [("x1p", "inp", "xp"), ("x1n", "inn", "xn"), ("x2p", "xp", "vgp"),
@@ -108,7 +109,7 @@ def core_lines():
             f"{name:<6} {a:<4} {b:<4} {codes} rbank",
             "",
             "* dummy channels on vrep",
-            "* Each replica switch has a half-size twin with drain and source on vrep,",
+            "* Each replica switch has a quarter-size twin with drain and source on vrep,",
             "* driven by the complement, which sets how far the node's capacitance",
             "* moves with the code."]
     for bit in range(5, -1, -1):

@@ -19,6 +19,7 @@ import post_run
 SAMPLE_S = 500e-9
 TARGET_HZ = 1.0e6
 CODES = 64
+IN_USE_BAND = 0.01
 
 
 class TrackError(Exception):
@@ -67,6 +68,9 @@ def figures(record):
         "scale_max": max(scales),
     }
     if any(scale != 1.0 for scale in scales):
+        away = [code for code in range(CODES) if abs(record[code][2] / TARGET_HZ - 1.0) > IN_USE_BAND]
+        if away:
+            raise TrackError(f"in use, the cutoff is more than 1 % from 1 MHz at codes {away}")
         return result
     late = [code for code in range(CODES) if record[code][1] >= SAMPLE_S]
     if not late:

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------
-# fringe.py    adds res_high_po perimeter capacitance to a netlist
+# core_netlist.py    extracted core for the benches, fringe added
 # ------------------------------------------------------------------------
 """Write one copy of a netlist for each corner of the configurations, with the kit's
-perimeter capacitance beside every res_high_po.
+perimeter capacitance beside every res_high_po and the fingers of each MOSFET merged.
 
 The kit's simulation model of res_high_po carries the poly's area capacitance only. Its
 parasitic model adds 2 (l + 2 x 2.08 + w) crpfsw_precision_1_1 per resistor, half at each
@@ -11,7 +11,12 @@ end, with the coefficient given per res/cap corner in the kit's ngspice r+c file
 combined library that the benches load leaves the coefficient out of some corners, so the
 value is read from those files here and written into each corner's copy as a number.
 
-    python3 tools/fringe.py NETLIST OUT CONFIG [CONFIG ...]
+Magic extracts every finger of a switch as a device of its own, about nine times as many
+as the schematic holds, which slows every bench by as much. Fingers in parallel (the same
+gate, body, model and length, and the same two diffusion nets in either order) become one
+device with their widths and junctions summed and nf set to their count, as LVS merges them.
+
+    python3 tools/core_netlist.py NETLIST OUT CONFIG [CONFIG ...]
 
 writes OUT, a path with {corner} in it, for every corner named in the configurations.
 """
@@ -120,10 +125,68 @@ def fringe_lines(line, number_of_line, farad_per_metre):
             f"cfb{name} {fields[2]} {fields[3]} {half:.4e}"]
 
 
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise FringeError(f"cannot read '{text}' as a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def merge_fingers(lines):
+    """Lines with the parallel fingers of each MOSFET joined into one device."""
+    groups, order, out = {}, [], []
+    for line in lines:
+        fields = line.split()
+        model = fields[5].lower() if len(fields) > 5 and fields[0].lower().startswith("x") else ""
+        if not re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", model):
+            out.append(line)
+            continue
+        values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        missing = {"w", "l", "ad", "as", "pd", "ps"} - set(values)
+        if missing or any(key not in {"w", "l", "ad", "as", "pd", "ps", "nf"} for key in values):
+            raise FringeError(f"{fields[0]}: cannot merge a device with {sorted(values)}")
+        drain, gate, source, body = fields[1:5]
+        key = (tuple(sorted((drain, source))), gate, body, model, values["l"])
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+            out.append(key)
+        groups[key].append((fields[0], drain, source, values))
+    merged = []
+    for item in out:
+        if not isinstance(item, tuple):
+            merged.append(item)
+            continue
+        fingers = groups[item]
+        name, drain, source, _ = fingers[0]
+        area = {drain: 0.0, source: 0.0}
+        perimeter = {drain: 0.0, source: 0.0}
+        width, count = 0.0, 0
+        for _, finger_drain, finger_source, values in fingers:
+            width += spice_number(values["w"])
+            count += int(spice_number(values.get("nf", "1")))
+            area[finger_drain] += spice_number(values["ad"])
+            area[finger_source] += spice_number(values["as"])
+            perimeter[finger_drain] += spice_number(values["pd"])
+            perimeter[finger_source] += spice_number(values["ps"])
+        if drain == source:
+            area[drain] /= 2
+            perimeter[drain] /= 2
+        _, gate, body, model, length = item
+        merged.append(f"{name} {drain} {gate} {source} {body} {model} w={width:.6g} l={length} "
+                      f"nf={count} ad={area[drain]:.6g} as={area[source]:.6g} "
+                      f"pd={perimeter[drain]:.6g} ps={perimeter[source]:.6g}")
+    return merged
+
+
 def add_fringe(text, farad_per_metre):
     out = []
     count = 0
-    for number_of_line, line in enumerate(logical_lines(text), start=1):
+    for number_of_line, line in enumerate(merge_fingers(logical_lines(text)), start=1):
         out.append(line)
         extra = fringe_lines(line, number_of_line, farad_per_metre)
         out += extra
@@ -152,12 +215,12 @@ def main(argv):
             path = pattern.format(corner=name)
             os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
             with open(path, "w") as handle:
-                handle.write(f"* written by tools/fringe.py from {netlist} for corner {name} "
+                handle.write(f"* written by tools/core_netlist.py from {netlist} for corner {name} "
                              f"(res {res}, cap {cap}): {count} resistors with "
                              f"{COEFFICIENT} = {value:.3e} F/m\n")
                 handle.write(body)
     except (OSError, FringeError) as error:
-        print(f"fringe: {error}", file=sys.stderr)
+        print(f"core_netlist: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# test_fringe.py    known answers for the poly perimeter capacitance
+# test_core_netlist.py    known answers for the benches' core netlist
 # ------------------------------------------------------------------------
 import os
 import sys
@@ -7,7 +7,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
-import fringe  # noqa: E402
+import core_netlist as fringe  # noqa: E402
 
 NETLIST = """* two units
 .subckt pair a b vss
@@ -101,7 +101,7 @@ def test_variant_with_other_width_fails():
 def test_output_without_corner_is_refused(tmp_path):
     source = tmp_path / "unit.spice"
     source.write_text(EXTRACTED)
-    assert fringe.main(["fringe.py", str(source), str(tmp_path / "out.spice"), "x.toml"]) == 2
+    assert fringe.main(["core_netlist.py", str(source), str(tmp_path / "out.spice"), "x.toml"]) == 2
 
 
 def test_one_file_for_each_corner(tmp_path, monkeypatch):
@@ -114,7 +114,40 @@ def test_one_file_for_each_corner(tmp_path, monkeypatch):
     kit(tmp_path, "low", "low", 4.67e-11)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     pattern = str(tmp_path / "out" / "{corner}" / "core.spice")
-    assert fringe.main(["fringe.py", str(source), pattern, str(config)]) == 0
+    assert fringe.main(["core_netlist.py", str(source), pattern, str(config)]) == 0
     fast = (tmp_path / "out" / "fast" / "core.spice").read_text()
     assert "4.670e-11" in fast.splitlines()[0]
     assert float(fast.splitlines()[2].split()[3]) == pytest.approx(20.79 * 4.67e-17, rel=1e-3)
+
+
+FINGERS = """X1 s5 c5 b vss sky130_fd_pr__nfet_01v8_lvt ad=2.03 pd=14.58 as=1.015 ps=7.29 w=7 l=0.35
+X2 b c5 s5 vss sky130_fd_pr__nfet_01v8_lvt ad=1.015 pd=7.29 as=1.015 ps=7.29 w=7 l=0.35
+X3 s4 c4 b vss sky130_fd_pr__nfet_01v8_lvt ad=1.015 pd=7.29 as=1.015 ps=7.29 w=7 l=0.35
+X4 s5 c5 b vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=7 as=1 ps=7 w=7 l=0.5
+"""
+
+
+def test_fingers_in_parallel_merge():
+    lines = fringe.merge_fingers(FINGERS.splitlines())
+    assert len(lines) == 3
+    first = lines[0].split()
+    values = dict(field.split("=") for field in first[6:])
+    assert first[1:5] == ["s5", "c5", "b", "vss"]
+    assert float(values["w"]) == 14 and values["nf"] == "2"
+    # s5 holds 2.03 + 1.015 of diffusion, b holds 1.015 + 1.015
+    assert float(values["ad"]) == pytest.approx(3.045)
+    assert float(values["as"]) == pytest.approx(2.03)
+    assert float(values["pd"]) == pytest.approx(21.87)
+    assert "l=0.5" in lines[2] and "nf=1" in lines[2]
+
+
+def test_device_without_junctions_is_refused():
+    with pytest.raises(fringe.FringeError):
+        fringe.merge_fingers(["X1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15"])
+
+
+def test_suffixed_numbers_are_read():
+    assert fringe.spice_number("1.0795k") == pytest.approx(1079.5)
+    assert fringe.spice_number("3meg") == pytest.approx(3e6)
+    with pytest.raises(fringe.FringeError):
+        fringe.spice_number("1.2x")
