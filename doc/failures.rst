@@ -184,3 +184,145 @@ sections hang on the virtual ground. The spread fell to 0.72 % and the step at 1
 0.34 % (track bench at tt, on a scratch copy). The change was not taken, because it moves R2's
 switches off the virtual ground, where the plan places them for linearity, and the plan must
 be reviewed for it first. The row stays pending.
+
+6. Op-amp start-up and headroom
+===============================
+
+The figures of this section come from the loop and opamp_start benches
+(``signoff sim signoff/orchid_tune.toml loop --corner C`` and ``... opamp_start
+--corner C``), run on each version of the op-amp before its fix, on the schematic at the
+halved impedance.
+
+6.1 Outputs held at vss after pd fell
+-------------------------------------
+
+The first opamp_start run at slow read 5.42 us. After pd falls both outputs collapse to vss,
+and the lvt input pair then sits below threshold at -40 C, so the outputs recover only
+through its sub-threshold current. A start-up path was added: a weak pull-up on a detector
+node, which pulls both first-stage outputs down while both op-amp outputs are low, and which
+is open in power-down. The resized op-amp alone already gave 1.23 us, and with the path the
+figure is 0.34 us at slow.
+
+6.2 Tails near the edge of saturation
+-------------------------------------
+
+On the bias block's own 7.1 uA at slow, the op-amp tail kept 98 mV and the CMFB tail 61 mV
+above Vdsat. A 60 um input pair lifted the op-amp tail to 124 mV only, and halving both the
+width and the current of the CMFB error pair left its tail at 135 mV, because Vgs did not
+fall. A 120 um pair at a lower current density and a 96 um CMFB pair at 5 times ib give
+144 mV and 156 mV.
+
+6.3 Common-mode phase margin of 54.6 deg
+----------------------------------------
+
+A CMFB tail cut to 2.5 times ib with a 1:4 mirror halved the mirror pole, and with 0.7 pF
+Miller capacitors pm_cm_deg fell to 54.6 deg at fast. The tail went back to 5 times ib and
+the mirror to 1:2.
+
+6.4 Phase margin of 61 deg with the old nulling resistor
+--------------------------------------------------------
+
+With 0.6 pF Miller capacitors and the first 795 ohm nulling resistors, the differential
+phase margin read 66.8 deg and the common-mode margin 60.5 deg. Nulling resistors of about
+1.6 kohm gave 76 deg and 67 deg at slow.
+
+7. Tracking, impedance and the drawn core
+=========================================
+
+The in-use figure below is track.spread_pct of the track bench with ``use = 1``
+(``signoff sim signoff/orchid_tune.toml track --corner tt --at use=1``), and the nominal
+figure is the same bench with ``use = 0``. Variants of the bank were run as scratch copies
+of the deck with that bench's control section, whose decks are not kept.
+
+7.1 Perimeter coefficient missing at res high
+---------------------------------------------
+
+With the poly's perimeter capacitance written as the kit's parameter
+crpfsw_precision_1_1, every bench on the banks stopped at slow with "Undefined parameter
+[crpfsw_precision_1_1]". The combined library that the benches load sets that parameter
+only for some res/cap corners. tools/core_netlist.py now reads the value from the kit's
+ngspice r+c file of each corner's res/cap setting and writes one netlist for each corner,
+with numbers.
+
+7.2 The kit's MIM coefficient cannot be altered
+-----------------------------------------------
+
+The first in-use deck scaled every MIM with ``alterparam sw_cap_mim_ca``, which ngspice
+refused ("parameter not found"), since the kit writes that parameter with an expression
+after its braces. The 1 pF unit became a subcircuit of the project's own, mim_unit, whose
+side is a parameter that the bench alters.
+
+7.3 A subcircuit listed twice with a .param inside
+--------------------------------------------------
+
+signoff writes mim_unit once as a cell and once ahead of the replica, which uses it. With
+the side set by a ``.param`` line inside the subcircuit, ngspice stopped on the second copy
+("Mismatch: 1 formal but 0 actual params"). The side is now a parameter of the
+``.subckt`` line, which ngspice reads in both copies.
+
+7.4 Full-size dummy channels on vrep
+------------------------------------
+
+With the impedance halved and a full-size dummy beside each replica switch, the in-use
+spread was 1.85 % at tt on the schematic, falling by about 1.2 % from code 0 to code 63. In
+use the capacitors grow with the code, while the fixed capacitance on vrep (switch
+junctions, dummies, the comparator's input) does not, so the replica's share of fixed
+capacitance falls as the code rises. Without dummies the switches' channels on vrep grow
+with the code and follow the capacitors, and the spread was 0.79 %. Dummies in every bank
+gave 1.69 %.
+
+7.5 Half the impedance was not enough
+-------------------------------------
+
+Without dummies, at half the first cut's impedance, 0.79 % remained, most of it at the low
+bits, whose long sections act as distributed RC lines at 1 MHz. A quarter of the first
+cut's impedance (R 4.7 kohm, C2 16 pF, Cx 36 pF, Crep 146 units) gave 0.47 % without
+dummies and 0.42 % with half-size dummies, on the schematic.
+
+7.6 Nominal and in-use tracking pull apart
+------------------------------------------
+
+The nominal row reads the product at the corner's own capacitors, where the cutoff runs from
+0.75 to 1.3 MHz over the codes and fixed time and capacitance terms do not cancel. At a
+quarter of the impedance on the schematic, half-size dummies gave 0.97 % nominal and
+0.42 % in use, and full-size dummies 0.55 % nominal and 1.00 % in use. The in-use row is
+the one that the cutoff budget takes, so the dummy size is set by it, and the nominal row
+stays open.
+
+7.7 Switch fingers extracted one by one
+---------------------------------------
+
+On the extracted core the tune bench at tt took over 10 minutes and the track bench over
+20 minutes. Magic extracts each finger of a switch as a device of its own (946 MOSFETs
+against 96 in the schematic). tools/core_netlist.py merges parallel fingers into one
+device with their widths and junctions summed, as LVS does, and the tune bench at tt now
+takes 3.2 minutes.
+
+7.8 Operating point only by gmin stepping
+-----------------------------------------
+
+Each AC run of the track bench spent about 8 s finding the operating point of the lpf and
+the comparator together, whose plain Newton iteration fails and which then converges by
+gmin stepping. The bench skips the Newton attempt (``.option noopiter``), runs one AC sweep
+a code, powers the lpf down for the replica's transient and the comparator down for the AC
+run, and predicts each code's capacitor scale from the last code's cutoff, which leaves one
+reset a code. Both runs at tt now take about 6 minutes.
+
+7.9 Wiring on the drawn core
+----------------------------
+
+On the extracted core, with half-size dummies, the in-use spread rose from 0.42 % on the
+schematic to 0.60 % at tt. The straps of the sections' switch nodes move capacitance onto
+node X as the high bits switch, and the steps at codes 16 and 32 grew. Quarter-size
+dummies, which let the replica's capacitance rise a little with the code, gave 0.40 %.
+
+7.10 Layout rule faults
+-----------------------
+
+The first layout had li.5 and m1.5 faults at the substrate ties and the switches' met1
+strips, and was 353 um wide with every section-4 and section-5 switch at one row end. The
+ties and strips were enlarged and the switch groups split between both row ends. At a
+quarter of the impedance two faults followed. Contacts placed by rounding each edge to the
+grid came 0.165 um apart (licon.2), so each contact's centre is now rounded first. The
+32-finger switches put nfet fingers more than 15 um from the one substrate tie of their
+cell (LU.2), so every switch cell has a tie on each side.

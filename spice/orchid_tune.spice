@@ -73,7 +73,9 @@ xordy   lrdy vssd vssd vddd vddd ready  sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------
 * estimated wire loads
 * ------------------------------------------------------------------------
-* 0.1 fF/um of met2 with fringe, over a 400 um square core. Code lines run past all seven banks.
+* Routes between the blocks, 0.1 fF/um of met2 with fringe over a 400 um
+* square macro. The code lines' drivers sit at the core's edge, and their runs
+* past the banks are inside the drawn core, whose extraction carries them.
 cwxp    xp     vssa  30f
 cwxn    xn     vssa  30f
 cwvgp   vgp    vssa  20f
@@ -91,16 +93,4 @@ cwok    bias_ok_a vssa 15f
 cwpd    pd_a   vssa  40f
 cwdis   dis_a  vssa  20f
 cwen    en_a   vssa  30f
-cwc0    c0     vssd  60f
-cwc1    c1     vssd  60f
-cwc2    c2     vssd  60f
-cwc3    c3     vssd  60f
-cwc4    c4     vssd  60f
-cwc5    c5     vssd  60f
-cwb0    cb0    vssd  60f
-cwb1    cb1    vssd  60f
-cwb2    cb2    vssd  60f
-cwb3    cb3    vssd  60f
-cwb4    cb4    vssd  60f
-cwb5    cb5    vssd  60f
 .ends orchid_tune
