@@ -14,19 +14,19 @@
 * supply
 vdd   vdd   0     {vdd}
 
-* code lines from the logic supply
-vc0   c0    0     {b0*vddd}
-vc1   c1    0     {b1*vddd}
-vc2   c2    0     {b2*vddd}
-vc3   c3    0     {b3*vddd}
-vc4   c4    0     {b4*vddd}
-vc5   c5    0     {b5*vddd}
-vcb0  cb0   0     {(1 - b0)*vddd}
-vcb1  cb1   0     {(1 - b1)*vddd}
-vcb2  cb2   0     {(1 - b2)*vddd}
-vcb3  cb3   0     {(1 - b3)*vddd}
-vcb4  cb4   0     {(1 - b4)*vddd}
-vcb5  cb5   0     {(1 - b5)*vddd}
+* code lines from the analog supply, as the macro's drivers give them
+vc0   c0    0     {b0*vdd}
+vc1   c1    0     {b1*vdd}
+vc2   c2    0     {b2*vdd}
+vc3   c3    0     {b3*vdd}
+vc4   c4    0     {b4*vdd}
+vc5   c5    0     {b5*vdd}
+vcb0  cb0   0     {(1 - b0)*vdd}
+vcb1  cb1   0     {(1 - b1)*vdd}
+vcb2  cb2   0     {(1 - b2)*vdd}
+vcb3  cb3   0     {(1 - b3)*vdd}
+vcb4  cb4   0     {(1 - b4)*vdd}
+vcb5  cb5   0     {(1 - b5)*vdd}
 
 * ------------------------------------------------------------------------
 * bank ends, each through 100 ohm

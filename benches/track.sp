@@ -59,7 +59,7 @@ while k < 64
   echo "$&k $&fc $scale_now" >> track_filter.txt
 
   * replica charge from the release of the discharge switch
-  alter ven dc = $&logic
+  alter ven dc = $&analog
   alter vpdf dc = $&analog
   tran 5n 800n 0 5n
   let t_vrep = -1

@@ -11,7 +11,8 @@
 * ------------------------------------------------------------------------
 * code lines
 * ------------------------------------------------------------------------
-* Static code from the logic supply, each line through 100 ohm like a buffer
+* Static code from the analog supply, as the macro's code line drivers give
+* it, each line through 100 ohm like a buffer
 .param code = 0
 .param b0   = {code - 2*floor(code/2)}
 .param b1   = {floor(code/2)  - 2*floor(code/4)}
@@ -19,18 +20,18 @@
 .param b3   = {floor(code/8)  - 2*floor(code/16)}
 .param b4   = {floor(code/16) - 2*floor(code/32)}
 .param b5   = {floor(code/32) - 2*floor(code/64)}
-vc0  sc0  0  {b0*vddd}
-vc1  sc1  0  {b1*vddd}
-vc2  sc2  0  {b2*vddd}
-vc3  sc3  0  {b3*vddd}
-vc4  sc4  0  {b4*vddd}
-vc5  sc5  0  {b5*vddd}
-vb0  sb0  0  {(1 - b0)*vddd}
-vb1  sb1  0  {(1 - b1)*vddd}
-vb2  sb2  0  {(1 - b2)*vddd}
-vb3  sb3  0  {(1 - b3)*vddd}
-vb4  sb4  0  {(1 - b4)*vddd}
-vb5  sb5  0  {(1 - b5)*vddd}
+vc0  sc0  0  {b0*vdd}
+vc1  sc1  0  {b1*vdd}
+vc2  sc2  0  {b2*vdd}
+vc3  sc3  0  {b3*vdd}
+vc4  sc4  0  {b4*vdd}
+vc5  sc5  0  {b5*vdd}
+vb0  sb0  0  {(1 - b0)*vdd}
+vb1  sb1  0  {(1 - b1)*vdd}
+vb2  sb2  0  {(1 - b2)*vdd}
+vb3  sb3  0  {(1 - b3)*vdd}
+vb4  sb4  0  {(1 - b4)*vdd}
+vb5  sb5  0  {(1 - b5)*vdd}
 rc0  sc0  c0  100
 rc1  sc1  c1  100
 rc2  sc2  c2  100
@@ -61,8 +62,8 @@ xbank inp inn xp xn vgp vgn outp outn vrep c0 c1 c2 c3 c4 c5 cb0 cb1 cb2 cb3 cb4
 * replica and comparator
 * ------------------------------------------------------------------------
 * Discharge released by a kit buffer 10 ns in; the comparator output goes to its logic buffer.
-vdis  dis_src 0 pwl(0 {vddd} 10n {vddd} 11n 0)
-xbdis dis_src 0 0 vddd vddd dis sky130_fd_sc_hd__buf_2
+vdis  dis_src 0 pwl(0 {vdd} 10n {vdd} 11n 0)
+xbdis dis_src 0 0 vdd vdd dis sky130_fd_sc_hd__buf_2
 ven   en 0 0
 xrep  vrep vhalf dis en vdd 0 replica
 xcmp  vrep vhalf comp en icmp vdd 0 comparator
@@ -84,4 +85,4 @@ clp   lp 0 2p
 rln   outn ln 200
 cln   ln 0 2p
 
-.csparam half={vddd/2} t_release=10.5n logic={vddd} analog={vdd}
+.csparam half={vddd/2} t_release=10.5n analog={vdd}

@@ -129,3 +129,99 @@ The cases of the second reading are listed below.
      - Each synchronised rising edge of retune starts exactly one tuning.
      - cases ``retune_pulse_*``, ``retune_level_one_tuning`` and
        ``retune_release_no_tuning`` of ``tests/logic``
+
+4. Review of the first landing
+==============================
+
+The first landed cut was read by three further readings: one of its netlists and waveforms,
+one of the tracking and the supply ramp with a nodal model of the banks, and one that built
+the project from a clean clone. The table gives each finding, its severity, the fix taken
+and the row or run that covers it. Figures name their runs in ``doc/failures.rst``,
+``doc/crossings.rst`` and the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The op-amp's outputs sit at vss for 6 us after pd falls at slow.
+     - high
+     - A start-up path pulls both first-stage outputs down while both op-amp outputs are
+       low, and is open in power-down.
+     - row ``opamp_start`` (every corner, at most 3 us)
+   * - L2
+     - The comparator rows pass only on an ideal 10 uA bias.
+     - high
+     - @L2FIX@
+     - row ``compare_delay_shift`` (every corner) on the compare bench fed by the bias block
+   * - L3
+     - vhalf creeps by up to 8.5 mV during a charge phase, and the kick row looks only 1 ns
+       before the crossing.
+     - medium
+     - @L3FIX@
+     - row ``compare_kick`` (every corner), now the change of vhalf from the release to the
+       crossing after the 4 us settle
+   * - L4
+     - Tails, folding sources and cascodes keep 59 to 98 mV above Vdsat on the real bias.
+     - medium
+     - Op-amp tail 144 mV and CMFB tail 156 mV at slow (larger input and error pairs at a
+       lower current density). @L4FIX@
+     - the crossings (``doc/crossings.rst``) and the mismatch rows
+   * - L5
+     - The supply-ramp run never runs hot.
+     - medium
+     - None needed in the design.
+     - row ``powerup_cutoff`` at tt, slow and fast
+   * - L6
+     - The offset row is one-sided; mean less 3 sigma was -1.97 mV.
+     - medium
+     - @L6FIX@
+     - row ``compare_offset`` with ``min = -1.5`` (30 samples, tt)
+   * - L7
+     - Filter and replica disagree from code to code by about 1 % in use.
+     - high
+     - Impedance at a quarter of the first cut's (R 4.7 kohm, C2 16 pF, Cx 36 pF, Crep
+       146 units), quarter-size dummy channels on vrep driven by the complements, R2's
+       switches kept at the virtual ground. Full-size dummies made the in-use spread
+       worse (failures, section 7.4).
+     - row ``track_in_use`` (tt, at most 0.6 %); ``make track-corners`` at slow and fast,
+       recorded in the README; row ``track_spread`` kept with its reference at DC and
+       pending
+   * - L8
+     - The poly's perimeter capacitance is simulated nowhere.
+     - high
+     - tools/core_netlist.py adds the kit's perimeter term, with each corner's coefficient,
+       to every res_high_po of Magic's extraction of the drawn core, which every bench of
+       the macro simulates.
+     - rows ``track_in_use`` and ``track_spread``, and every row of the macro
+   * - L9
+     - A slow supply ramp tunes at 1.50 V and lands outside 3 %.
+     - high
+     - @L9FIX@
+     - rows ``compare_delay_shift_low`` and ``compare_kick_low`` (slow, 1.45 V) and
+       ``slow_ramp`` (slow, supplies stalled through the tuning)
+   * - L10
+     - The passive and temperature crossings need an RC range of 1.833, beyond 6 bits with
+       1.2 % steps (1.756).
+     - medium
+     - None inside the 6-bit code.
+     - cases ``passives_high`` and ``passives_low`` of ``doc/crossings.rst``, listed in
+       ``signoff/pending``
+   * - L11
+     - Set-up works only through tools already installed, d_cosim is not checked, and
+       ``make tune`` runs six simulations.
+     - low
+     - Python packages in a virtual environment under build/, python3-venv from Debian where
+       missing, a d_cosim preflight that fails with a message, and ``make tune`` at the
+       nominal sample with one line of output.
+     - ``make tune`` on a clean clone with an empty HOME (README), and ``.ci/run``
+   * - L12
+     - vdda and vddd at opposite ends are not run.
+     - low
+     - The benches take the logic supply from the corner's vddd.
+     - cases ``analog_high`` and ``logic_high`` of ``doc/crossings.rst``

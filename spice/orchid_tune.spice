@@ -20,7 +20,8 @@ xcmp    vrep vhalf comp_a en_a icmp vdda vssa                  comparator
 * inputs into the logic domain
 * ------------------------------------------------------------------------
 xbclk   clk_ref   vssd vssd vddd vddd clk_b      sky130_fd_sc_hd__buf_2
-xbpd    pd        vssd vssd vddd vddd pd_a       sky130_fd_sc_hd__buf_2
+* pd reaches the analog blocks as well, so its buffer runs from vdda
+xbpd    pd        vssa vssa vdda vdda pd_a       sky130_fd_sc_hd__buf_2
 xbret   retune    vssd vssd vddd vddd retune_b   sky130_fd_sc_hd__buf_2
 xbok    bias_ok_a vssd vssd vddd vddd bias_ok_b  sky130_fd_sc_hd__buf_2
 xbcmp   comp_a    vssd vssd vddd vddd comp_b     sky130_fd_sc_hd__buf_2
@@ -42,22 +43,25 @@ adac    [drdy den ddis dc5 dc4 dc3 dc2 dc1 dc0]
 .model logic_out dac_bridge(out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)
 
 * ------------------------------------------------------------------------
-* code line drivers
+* drivers into the analog blocks
 * ------------------------------------------------------------------------
-xdc0    lc0 vssd vssd vddd vddd c0    sky130_fd_sc_hd__buf_2
-xdc1    lc1 vssd vssd vddd vddd c1    sky130_fd_sc_hd__buf_2
-xdc2    lc2 vssd vssd vddd vddd c2    sky130_fd_sc_hd__buf_2
-xdc3    lc3 vssd vssd vddd vddd c3    sky130_fd_sc_hd__buf_2
-xdc4    lc4 vssd vssd vddd vddd c4    sky130_fd_sc_hd__buf_2
-xdc5    lc5 vssd vssd vddd vddd c5    sky130_fd_sc_hd__buf_2
-xdb0    lc0 vssd vssd vddd vddd cb0   sky130_fd_sc_hd__inv_2
-xdb1    lc1 vssd vssd vddd vddd cb1   sky130_fd_sc_hd__inv_2
-xdb2    lc2 vssd vssd vddd vddd cb2   sky130_fd_sc_hd__inv_2
-xdb3    lc3 vssd vssd vddd vddd cb3   sky130_fd_sc_hd__inv_2
-xdb4    lc4 vssd vssd vddd vddd cb4   sky130_fd_sc_hd__inv_2
-xdb5    lc5 vssd vssd vddd vddd cb5   sky130_fd_sc_hd__inv_2
-xdis    ldis vssd vssd vddd vddd dis_a  sky130_fd_sc_hd__buf_2
-xden    len  vssd vssd vddd vddd en_a   sky130_fd_sc_hd__buf_2
+* These run from vdda, so the bank switches' gate drive follows the analog
+* supply. Driven from vddd at 1.62 V with vdda at 1.98 V, the switches at
+* vdda/2 had 0.6 V of drive and the macro tuned 5 % low.
+xdc0    lc0 vssa vssa vdda vdda c0    sky130_fd_sc_hd__buf_2
+xdc1    lc1 vssa vssa vdda vdda c1    sky130_fd_sc_hd__buf_2
+xdc2    lc2 vssa vssa vdda vdda c2    sky130_fd_sc_hd__buf_2
+xdc3    lc3 vssa vssa vdda vdda c3    sky130_fd_sc_hd__buf_2
+xdc4    lc4 vssa vssa vdda vdda c4    sky130_fd_sc_hd__buf_2
+xdc5    lc5 vssa vssa vdda vdda c5    sky130_fd_sc_hd__buf_2
+xdb0    lc0 vssa vssa vdda vdda cb0   sky130_fd_sc_hd__inv_2
+xdb1    lc1 vssa vssa vdda vdda cb1   sky130_fd_sc_hd__inv_2
+xdb2    lc2 vssa vssa vdda vdda cb2   sky130_fd_sc_hd__inv_2
+xdb3    lc3 vssa vssa vdda vdda cb3   sky130_fd_sc_hd__inv_2
+xdb4    lc4 vssa vssa vdda vdda cb4   sky130_fd_sc_hd__inv_2
+xdb5    lc5 vssa vssa vdda vdda cb5   sky130_fd_sc_hd__inv_2
+xdis    ldis vssa vssa vdda vdda dis_a  sky130_fd_sc_hd__buf_2
+xden    len  vssa vssa vdda vdda en_a   sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------
 * output drivers

@@ -101,7 +101,7 @@ def table(config, values, codes):
         name = corner["name"]
         for row in rows:
             bench = row["figure"].split(".")[0]
-            if bench not in BENCHES:
+            if bench not in BENCHES or "samples" in row:
                 continue
             found = [(where, value) for (row_name, where), value in values.items()
                      if row_name == row["name"] and where.split()[0] == name]
@@ -128,8 +128,9 @@ def rst(config, cases, lines, codes):
            "The cases below cross the ranges of the specification where the locked corners do "
            "not. Every figure comes from one run of",
            f"``signoff sim {config} {' '.join(BENCHES)} --corner CASE --samples 0`` "
-           "(``make crossings``), on the schematic, with the banks' netlist as the benches "
-           "of the macro simulate it.", "",
+           "(``make crossings``), with the drawn core as the benches of the macro simulate it "
+           "and the other blocks on their schematics. Rows taken over mismatch samples are "
+           "left out, since the crossings run the nominal sample only.", "",
            ".. list-table::", "   :header-rows: 1", "", "   * - Case", "     - Conditions",
            "     - Tuned code"]
     for corner in cases:

@@ -5,14 +5,15 @@ It is a fully differential second-order multiple-feedback (MFB) active-RC lowpas
 1 MHz Butterworth cutoff, held within 3 % by a switched-resistor tuning loop that runs at
 every wake-up. Supply is 1.62 V to 1.98 V and temperature -40 C to 105 C.
 
-Every filter resistor is a fixed res_high_po resistor in parallel with a 6-bit binary bank.
-A replica bank charges a replica capacitor from the supply, a folded-cascode comparator
-flags whether it crossed half supply before four reference periods ended, and a
+Every filter resistor (4.7 kohm at the design centre) is a fixed res_high_po resistor in
+parallel with a 6-bit binary bank, and the capacitors are 1 pF MIM units (C2 16 pF, Cx 36 pF).
+A replica bank charges a replica capacitor of 146 units from the supply, a folded-cascode
+comparator flags whether it crossed half supply before four reference periods ended, and a
 successive-approximation register (tune_ctrl) sets the common code of all seven banks in
 seven periods of 1 us.
 
 ```
-              +------------------------- rbank_core -----------------------------------+
+              +------------------------- rbank_core (drawn) ---------------------------+
  inp/inn ---> | R1p R2p R3p R1n R2n R3n  (6 filter banks)        Rrep (replica bank)   |
               +------|---------|----------------------------------------|-------------+
                      |         |                                        |
@@ -94,17 +95,52 @@ The macro has the following ports.
 Two commands on a fresh machine, from the project's root:
 
 ```
-make tune     # the whole macro wakes and tunes at typical: prints code, t_ready_us and fc_error_pct
-make check    # unit tests, the logic test and signoff run on every configuration in signoff/
+make tune     # the whole macro wakes and tunes at typical, nominal sample
+make check    # unit tests, the logic test and signoff run on both configurations in signoff/
 ```
 
-`make sim BENCH=thd CORNER=slow` runs one bench at one corner.
+`make tune` builds what it needs (a Python virtual environment under build/, the logic, the
+drawn core and its extraction) and ends with one line. On a clean clone with an empty HOME it
+took 3 minutes and printed:
 
-The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Python 3 with NumPy and
-pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command,
-which is a required tool. Only a `SIGNOFF PASS` verdict is signed off. A `SIGNOFF OPEN`
-verdict means that every failing item stands in `signoff/pending` with its reason.
-`.ci/run` installs what it can and runs `make check`.
+```
+code 29, t_ready_us 12.00, fc_error_pct -0.13
+```
+
+`make sim BENCH=thd CORNER=slow` runs one bench at one corner, `make track-corners` the
+in-use tracking at slow and fast, and `make crossings` the crossing cases of
+`doc/crossings.rst`.
+
+The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, netgen, KLayout,
+Python 3 with venv (NumPy, pytest and gdstk 1.0.2 come from PyPI into build/venv), the
+SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which is a
+required tool. Only a `SIGNOFF PASS` verdict is signed off. A `SIGNOFF OPEN` verdict means
+that every failing item stands in `signoff/pending` with its reason. `make preflight` runs
+tune_ctrl through d_cosim once and stops with a message where that does not work.
+`.ci/run` installs what it can from Debian and runs `make check`.
+
+## Netlists that the benches simulate
+
+rbank_core is drawn (`make layout`, tools/layout_rbank.py) and signed off on its own by
+`signoff/rbank_core.toml`: KLayout's and Magic's DRC, LVS with netgen, and the bank bench on
+Magic's extraction. Every bench of the macro simulates Magic's extraction of the core
+(capacitance only) with two additions from tools/core_netlist.py: the kit's perimeter
+capacitance of res_high_po, which neither the kit's simulation model nor Magic's
+extraction carries, at each corner's res/cap setting, and the switch fingers merged into one
+device each, as LVS merges them. The other blocks are simulated as their schematics under
+spice/, with junction areas and the top level's estimated wire loads between blocks.
+
+## Layout
+
+The core holds the six filter banks and the replica bank in five rows of res_high_po units
+(0.35 um by 16.28 um). Each row holds the same units of a section for every bank, in the
+order x1p x1n x2p xrep x2n x3p x3n from the row end inward and mirrored in the other half,
+so a linear gradient in x and in y cancels between each filter bank and the replica bank.
+Each row ends in two dummy units and a substrate tie, and each section's switch (an lvt
+nfet under a pfet, with aligned fingers) sits at the end of its row. Ports run up met1
+trunks at the left edge, labelled in the top cell.
+
+![rbank_core](doc/rbank_core_layout.png)
 
 ## Layout of the repository
 
@@ -112,8 +148,9 @@ verdict means that every failing item stands in `signoff/pending` with its reaso
 |---|---|
 | spice/ | one SPICE subcircuit per block, and the top level |
 | rtl/ | tune_ctrl and its d_cosim wrapper |
-| benches/ | ngspice testbenches, one per bench of the sign-off configuration |
-| tools/ | gm/ID tables, the cutoff fit and the track figures |
-| tests/ | unit tests of the measurements, and the logic testbench |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review and design failures |
+| benches/ | ngspice testbenches, one per bench of the sign-off configurations |
+| tools/ | gm/ID tables, the bank generator, the layout script, the core netlist, the cutoff fit, the track figures and the crossings report |
+| tests/ | unit tests of the measurements, the logic testbench, test decks (cases/) and planted faults (faults/) |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| crossings/ | the crossing cases, run outside CI |
+| doc/ | design review, design failures, crossings and the layout picture |
