@@ -157,20 +157,27 @@ and the row or run that covers it. Figures name their runs in ``doc/failures.rst
    * - L2
      - The comparator rows pass only on an ideal 10 uA bias.
      - high
-     - @L2FIX@
+     - The folded cascode shifted by +1.81 ns (slow) and -1.84 ns (fast) on the bias
+       block, and by 16.3 ns at 1.45 V. It is replaced by three resistor-loaded stages,
+       whose gains follow ratios of poly resistors, and an output stage on a Vgs-over-R
+       current of its own (failures, section 9.1). This departs from the plan's
+       folded-cascode input stage.
      - row ``compare_delay_shift`` (every corner) on the compare bench fed by the bias block
    * - L3
      - vhalf creeps by up to 8.5 mV during a charge phase, and the kick row looks only 1 ns
        before the crossing.
      - medium
-     - @L3FIX@
+     - Divider of 7.4 kohm Thevenin with 16 pF of decoupling, opened by one switch at
+       its ground end, and cross-coupled plates that return the input pair's gate charge
+       (failures, section 9.2).
      - row ``compare_kick`` (every corner), now the change of vhalf from the release to the
        crossing after the 4 us settle
    * - L4
      - Tails, folding sources and cascodes keep 59 to 98 mV above Vdsat on the real bias.
      - medium
      - Op-amp tail 144 mV and CMFB tail 156 mV at slow (larger input and error pairs at a
-       lower current density). @L4FIX@
+       lower current density). The new comparator runs at 1.45 V at slow (rows
+       ``compare_delay_shift_low`` and ``compare_kick_low``).
      - the crossings (``doc/crossings.rst``) and the mismatch rows
    * - L5
      - The supply-ramp run never runs hot.
@@ -180,13 +187,14 @@ and the row or run that covers it. Figures name their runs in ``doc/failures.rst
    * - L6
      - The offset row is one-sided; mean less 3 sigma was -1.97 mV.
      - medium
-     - @L6FIX@
+     - None beyond the row: the new comparator's 3-sigma range is -1.00 to 0.92 mV
+       (compare bench, 30 samples at tt).
      - row ``compare_offset`` with ``min = -1.5`` (30 samples, tt)
    * - L7
      - Filter and replica disagree from code to code by about 1 % in use.
      - high
      - Impedance at a quarter of the first cut's (R 4.7 kohm, C2 16 pF, Cx 36 pF, Crep
-       146 units), quarter-size dummy channels on vrep driven by the complements, R2's
+       148 units), quarter-size dummy channels on vrep driven by the complements, R2's
        switches kept at the virtual ground. Full-size dummies made the in-use spread
        worse (failures, section 7.4).
      - row ``track_in_use`` (tt, at most 0.6 %); ``make track-corners`` at slow and fast,
@@ -202,7 +210,8 @@ and the row or run that covers it. Figures name their runs in ``doc/failures.rst
    * - L9
      - A slow supply ramp tunes at 1.50 V and lands outside 3 %.
      - high
-     - @L9FIX@
+     - The comparator works down to 1.45 V: a low-Vt switch on its bias input, resistor
+       loads, and the divider's one switch at the ground end with full gate drive.
      - rows ``compare_delay_shift_low`` and ``compare_kick_low`` (slow, 1.45 V) and
        ``slow_ramp`` (slow, supplies stalled through the tuning)
    * - L10

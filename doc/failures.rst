@@ -326,3 +326,63 @@ quarter of the impedance two faults followed. Contacts placed by rounding each e
 grid came 0.165 um apart (licon.2), so each contact's centre is now rounded first. The
 32-finger switches put nfet fingers more than 15 um from the one substrate tie of their
 cell (LU.2), so every switch cell has a tie on each side.
+
+8. Crossings
+============
+
+8.1 Logic supply low, analog supply high
+----------------------------------------
+
+With vdda at 1.98 V and vddd at 1.62 V (case analog_high of the crossings, ``signoff sim
+crossings/crossings.toml bank tune --corner analog_high --samples 0``), the macro tuned to
+code 24 and its cutoff was 5.0 % low, and the bank's span fell to 1.647. The code lines came
+from kit buffers on vddd, so the lvt switches at vdda/2 had only 0.6 V of gate drive, and
+the replica's switches, whose channel starts at 0 V, tracked the filter's no longer. The
+drivers of every line that reaches an analog block (code lines, discharge, enable and pd)
+now run from vdda, and the same case tunes to code 29 with the cutoff 0.10 % low.
+
+9. Comparator on the bias block
+===============================
+
+The figures of this section come from the compare bench, which takes the comparator's
+current from the bias block and lets the divider settle for 32 reference periods before the
+discharge (``signoff sim signoff/orchid_tune.toml compare --corner C --samples 0``, and
+``--at vdd=1.45 --at vddd=1.45`` at slow for 1.45 V).
+
+9.1 Folded cascode on the macro's own bias
+------------------------------------------
+
+The folded-cascode comparator of section 4 met its rows only on an ideal 10 uA source. On
+the bias block its delay shifted by +1.81 ns at slow and -1.84 ns at fast against the limit
+of 1.5 ns, and at slow with both supplies at 1.45 V it took 27.2 ns, 16.3 ns over typical.
+The constant-gm bias's current follows 1/R squared of its poly, and the folding sources and
+the CS stage, whose delays are set by current alone, followed that spread. The run at 1.45 V
+was not taken apart further. The comparator is now a chain of three resistor-loaded
+differential stages (gains about 4, 4 and 3) with loads of the same poly as the bias
+resistor, so that each gain gm R follows a ratio of two poly resistors, then an output stage
+on a Vgs-over-R current cell of its own and an inverter pair. Its delay is 6.05 ns at tt,
+6.67 ns at slow, 5.73 ns at fast and 7.04 ns at slow and 1.45 V. Its 3-sigma offset over 30
+samples at tt spans -1.00 to 0.92 mV. This gives up the folded-cascode input stage of the
+plan; the design review records it (L2).
+
+9.2 vhalf moved by 7 mV during the charge phase
+-----------------------------------------------
+
+With the folded cascode and the first divider (22.5 kohm Thevenin, 6 pF), vhalf rose by
+7.0 mV at tt (6.1 mV at slow, 8.0 mV at fast) from the release to the crossing. The tail of
+the input pair rises as the current steers to the replica's side, and the 320 um2 gate of
+the device on vhalf gives its charge back to vhalf. The divider is now 7.4 kohm Thevenin with
+16 pF of decoupling, opened by one switch at its ground end that has full gate drive at
+1.45 V, and two cross-coupled 0.26 pF plates from the opposite drains of the first stage
+return the gate charge. vhalf now moves by at most 0.26 mV (fast).
+
+9.3 Cutoff 1.8 % low after the comparator change
+-------------------------------------------------
+
+The new comparator decides 4.7 ns sooner, and vhalf no longer sits 4.8 mV high at the
+crossing, so the loop ended two codes lower (27 against 29) and the cutoff at tt read
+-1.78 % (tune bench at tt, nominal sample). The replica's count was first cut to 143 units
+in the wrong direction, which gave -3.52 %: a smaller Crep asks for a larger R. The count
+was then raised to 149 units (+0.67 % at tt, +0.42 % at slow, +0.54 % at fast) and set at
+148 units, which gives -0.13 % at tt (code 29), -0.23 % at slow (code 53) and -0.31 % at fast
+(code 7).

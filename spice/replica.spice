@@ -5,8 +5,8 @@
 .subckt replica vrep vhalf dis en vdd vss
 
 * replica capacitor
-* 146 units of 1.00 pF. With the bank, its dummies, the discharge switch and
-* the comparator input the node holds about 150 pF.
+* 148 units of 1.00 pF. With the bank, its dummies, the discharge switch and
+* the comparator input the node holds about 152 pF.
 * Trim the count here.
 xcrep1    vrep  vss  mim_unit
 xcrep2    vrep  vss  mim_unit
@@ -154,6 +154,8 @@ xcrep143  vrep  vss  mim_unit
 xcrep144  vrep  vss  mim_unit
 xcrep145  vrep  vss  mim_unit
 xcrep146  vrep  vss  mim_unit
+xcrep147  vrep  vss  mim_unit
+xcrep148  vrep  vss  mim_unit
 
 * discharge switch
 * 2.3 ohm at slow, so the bank current leaves about 1 mV on vrep there
@@ -163,28 +165,38 @@ xdis    vrep  dis   vss   vss  sky130_fd_pr__nfet_01v8      w=320   l=0.15 nf=64
 xen_p   enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xen_n   enb   en    vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* divider, 4 units of 11.25 kohm in each half
-* The switches sit on both sides of vhalf, so both carry the same current at
-* about the same Vgs and the ratio stays at one half.
-xrtop1   vdd   t1    vss sky130_fd_pr__res_high_po w=5.73 l=197
-xrtop2   t1    t2    vss sky130_fd_pr__res_high_po w=5.73 l=197
-xrtop3   t2    t3    vss sky130_fd_pr__res_high_po w=5.73 l=197
-xrtop4   t3    tsw   vss sky130_fd_pr__res_high_po w=5.73 l=197
-* 400 ohm at slow
-xsw_top tsw   en    vhalf vss  sky130_fd_pr__nfet_01v8_lvt  w=40    l=0.35 nf=8  ad=5.8 as=7.25 pd=42.3 ps=52.9
-xsw_bot bsw   en    vhalf vss  sky130_fd_pr__nfet_01v8_lvt  w=40    l=0.35 nf=8  ad=5.8 as=7.25 pd=42.3 ps=52.9
-xrbot1   bsw   b3    vss sky130_fd_pr__res_high_po w=5.73 l=197
-xrbot2   b3    b2    vss sky130_fd_pr__res_high_po w=5.73 l=197
-xrbot3   b2    b1    vss sky130_fd_pr__res_high_po w=5.73 l=197
-xrbot4   b1    vss   vss sky130_fd_pr__res_high_po w=5.73 l=197
-xoff_h  vhalf enb   vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+* divider, 4 units of 3.7 kohm in each half
+* 7.4 kohm from vhalf with 16 pF settles in 120 ns, so the gate charge
+* that the comparator draws at the discharge is gone by the release.
+xrtop1   vdd   t1    vss sky130_fd_pr__res_high_po w=5.73 l=65
+xrtop2   t1    t2    vss sky130_fd_pr__res_high_po w=5.73 l=65
+xrtop3   t2    t3    vss sky130_fd_pr__res_high_po w=5.73 l=65
+xrtop4   t3    vhalf vss sky130_fd_pr__res_high_po w=5.73 l=65
+xrbot1   vhalf b3    vss sky130_fd_pr__res_high_po w=5.73 l=65
+xrbot2   b3    b2    vss sky130_fd_pr__res_high_po w=5.73 l=65
+xrbot3   b2    b1    vss sky130_fd_pr__res_high_po w=5.73 l=65
+xrbot4   b1    bsw   vss sky130_fd_pr__res_high_po w=5.73 l=65
+* One switch at the ground end opens the divider, and vhalf then rests at
+* vdd. It has the full gate drive even at 1.45 V, where a switch at vhalf
+* is near threshold. Its 4 ohm lifts vhalf by about 0.1 mV.
+xsw_bot bsw   en    vss   vss  sky130_fd_pr__nfet_01v8      w=200   l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 
 * decoupling, split between the rails so that vhalf follows vdd/2
 xdec_top1 vhalf vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xdec_top2 vhalf vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xdec_top3 vhalf vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_top4 vhalf vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_top5 vhalf vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_top6 vhalf vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_top7 vhalf vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_top8 vhalf vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xdec_bot1 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xdec_bot2 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xdec_bot3 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_bot4 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_bot5 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_bot6 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_bot7 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_bot8 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 .ends replica

@@ -7,7 +7,7 @@ every wake-up. Supply is 1.62 V to 1.98 V and temperature -40 C to 105 C.
 
 Every filter resistor (4.7 kohm at the design centre) is a fixed res_high_po resistor in
 parallel with a 6-bit binary bank, and the capacitors are 1 pF MIM units (C2 16 pF, Cx 36 pF).
-A replica bank charges a replica capacitor of 146 units from the supply, a folded-cascode
+A replica bank charges a replica capacitor of 148 units from the supply, a resistor-loaded
 comparator flags whether it crossed half supply before four reference periods ended, and a
 successive-approximation register (tune_ctrl) sets the common code of all seven banks in
 seven periods of 1 us.
@@ -23,8 +23,8 @@ seven periods of 1 us.
               +----------^-----------+                       +----------|-----------+
                          | iop                                          | vrep, vhalf
               +----------+-----------+                       +----------v-----------+
- pd -------+->| bias (constant gm,   |--> icmp ------------->| comparator (folded   |
-           |  | start-up, bias_ok)   |                       | cascode, CS, inv)    |
+ pd -------+->| bias (constant gm,   |--> icmp ------------->| comparator (three    |
+           |  | start-up, bias_ok)   |                       | R-loaded stages, inv)|
            |  +----------|-----------+                       +----------|-----------+
            |             | bias_ok                                      | comp
            |  +----------v----------------------------------------------v-----------+
