@@ -8,7 +8,7 @@ orchid_tune crossings
 ========
 
 The cases below cross the ranges of the specification where the locked corners do not. Every figure comes from one run of
-``signoff sim crossings/crossings.toml bank loop compare startup standby opamp_start tune --corner CASE --samples 0`` (``make crossings``), on the schematic, with the banks' netlist as the benches of the macro simulate it.
+``signoff sim crossings/crossings.toml bank loop compare startup standby opamp_start tune --corner CASE --samples 0`` (``make crossings``), with the drawn core as the benches of the macro simulate it and the other blocks on their schematics. Rows taken over mismatch samples are left out, since the crossings run the nominal sample only, and so are rows that set their own supply, since each case fixes its supplies.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ The cases below cross the ranges of the specification where the locked corners d
      - 39
    * - fast_cold_high
      - ff, vdda 1.98 V, vddd 1.98 V, -40 C, passives typical
-     - 30
+     - 29
    * - passives_high
      - ff, vdda 1.98 V, vddd 1.98 V, 105 C, passives high
      - 63
@@ -33,10 +33,10 @@ The cases below cross the ranges of the specification where the locked corners d
      - 0
    * - analog_high
      - tt, vdda 1.98 V, vddd 1.62 V, 27 C, passives typical
-     - 24
+     - 29
    * - logic_high
      - tt, vdda 1.62 V, vddd 1.98 V, 27 C, passives typical
-     - 30
+     - 29
 
 2. Results
 ==========
@@ -69,20 +69,6 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - met
    * - slow_hot
      - tune
-     - cutoff
-     - slow_hot
-     - -
-     - at least -3, at most 3 %
-     - no value
-   * - slow_hot
-     - tune
-     - cutoff_stretch
-     - slow_hot
-     - -
-     - at least -1.5, at most 1.5 %
-     - no value
-   * - slow_hot
-     - tune
      - wakeup
      - slow_hot
      - 12
@@ -106,14 +92,14 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - tune
      - power_active
      - slow_hot
-     - 2.309
+     - 2.661
      - at most 3 mW
      - met
    * - slow_hot
      - standby
      - idd_powerdown
      - slow_hot
-     - 0.02874
+     - 0.03645
      - at most 2 uA
      - met
    * - slow_hot
@@ -141,21 +127,14 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - compare
      - compare_delay_shift
      - slow_hot
-     - 0.8
+     - 0.687
      - at least -1.5, at most 1.5 ns
      - met
    * - slow_hot
      - compare
-     - compare_offset
-     - slow_hot
-     - -
-     - at most 1.5 mV
-     - no value
-   * - slow_hot
-     - compare
      - compare_kick
      - slow_hot
-     - 0.8274
+     - 0.0852
      - at most 1 mV
      - met
    * - slow_hot
@@ -181,20 +160,6 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - met
    * - fast_hot_low
      - tune
-     - cutoff
-     - fast_hot_low
-     - -
-     - at least -3, at most 3 %
-     - no value
-   * - fast_hot_low
-     - tune
-     - cutoff_stretch
-     - fast_hot_low
-     - -
-     - at least -1.5, at most 1.5 %
-     - no value
-   * - fast_hot_low
-     - tune
      - wakeup
      - fast_hot_low
      - 11.88
@@ -218,14 +183,14 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - tune
      - power_active
      - fast_hot_low
-     - 2.308
+     - 2.639
      - at most 3 mW
      - met
    * - fast_hot_low
      - standby
      - idd_powerdown
      - fast_hot_low
-     - 0.375
+     - 0.4336
      - at most 2 uA
      - met
    * - fast_hot_low
@@ -253,21 +218,14 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - compare
      - compare_delay_shift
      - fast_hot_low
-     - 1.084
+     - 0.706
      - at least -1.5, at most 1.5 ns
      - met
    * - fast_hot_low
      - compare
-     - compare_offset
-     - fast_hot_low
-     - -
-     - at most 1.5 mV
-     - no value
-   * - fast_hot_low
-     - compare
      - compare_kick
      - fast_hot_low
-     - 0.8186
+     - 0.1183
      - at most 1 mV
      - met
    * - fast_hot_low
@@ -281,30 +239,16 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - tune
      - function_typical
      - fast_cold_high
-     - 0.0857
+     - -0.7085
      - at least -3, at most 3 %
      - met
    * - fast_cold_high
      - tune
      - function
      - fast_cold_high
-     - 0.0857
+     - -0.7085
      - at least -3, at most 3 %
      - met
-   * - fast_cold_high
-     - tune
-     - cutoff
-     - fast_cold_high
-     - -
-     - at least -3, at most 3 %
-     - no value
-   * - fast_cold_high
-     - tune
-     - cutoff_stretch
-     - fast_cold_high
-     - -
-     - at least -1.5, at most 1.5 %
-     - no value
    * - fast_cold_high
      - tune
      - wakeup
@@ -330,14 +274,14 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - tune
      - power_active
      - fast_cold_high
-     - 2.451
+     - 2.888
      - at most 3 mW
      - met
    * - fast_cold_high
      - standby
      - idd_powerdown
      - fast_cold_high
-     - 0.004514
+     - 0.007058
      - at most 2 uA
      - met
    * - fast_cold_high
@@ -365,21 +309,14 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - compare
      - compare_delay_shift
      - fast_cold_high
-     - -0.839
+     - -0.471
      - at least -1.5, at most 1.5 ns
      - met
    * - fast_cold_high
      - compare
-     - compare_offset
-     - fast_cold_high
-     - -
-     - at most 1.5 mV
-     - no value
-   * - fast_cold_high
-     - compare
      - compare_kick
      - fast_cold_high
-     - 0.6607
+     - 0.1368
      - at most 1 mV
      - met
    * - fast_cold_high
@@ -405,20 +342,6 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - missed
    * - passives_high
      - tune
-     - cutoff
-     - passives_high
-     - -
-     - at least -3, at most 3 %
-     - no value
-   * - passives_high
-     - tune
-     - cutoff_stretch
-     - passives_high
-     - -
-     - at least -1.5, at most 1.5 %
-     - no value
-   * - passives_high
-     - tune
      - wakeup
      - passives_high
      - 12
@@ -442,14 +365,14 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - tune
      - power_active
      - passives_high
-     - 2.81
+     - 3.19
      - at most 3 mW
-     - met
+     - missed
    * - passives_high
      - standby
      - idd_powerdown
      - passives_high
-     - 0.7301
+     - 0.8016
      - at most 2 uA
      - met
    * - passives_high
@@ -477,21 +400,14 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - compare
      - compare_delay_shift
      - passives_high
-     - 1.453
+     - 1.553
      - at least -1.5, at most 1.5 ns
-     - met
-   * - passives_high
-     - compare
-     - compare_offset
-     - passives_high
-     - -
-     - at most 1.5 mV
-     - no value
+     - missed
    * - passives_high
      - compare
      - compare_kick
      - passives_high
-     - 0.4821
+     - 0.0295
      - at most 1 mV
      - met
    * - passives_high
@@ -517,20 +433,6 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - missed
    * - passives_low
      - tune
-     - cutoff
-     - passives_low
-     - -
-     - at least -3, at most 3 %
-     - no value
-   * - passives_low
-     - tune
-     - cutoff_stretch
-     - passives_low
-     - -
-     - at least -1.5, at most 1.5 %
-     - no value
-   * - passives_low
-     - tune
      - wakeup
      - passives_low
      - 12
@@ -554,14 +456,14 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - tune
      - power_active
      - passives_low
-     - 2.03
+     - 2.436
      - at most 3 mW
      - met
    * - passives_low
      - standby
      - idd_powerdown
      - passives_low
-     - 0.001328
+     - 0.003567
      - at most 2 uA
      - met
    * - passives_low
@@ -589,23 +491,16 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - compare
      - compare_delay_shift
      - passives_low
-     - -1.189
+     - -1.009
      - at least -1.5, at most 1.5 ns
      - met
    * - passives_low
      - compare
-     - compare_offset
-     - passives_low
-     - -
-     - at most 1.5 mV
-     - no value
-   * - passives_low
-     - compare
      - compare_kick
      - passives_low
-     - 1.235
+     - 0.3511
      - at most 1 mV
-     - missed
+     - met
    * - passives_low
      - opamp_start
      - opamp_start
@@ -617,30 +512,16 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - tune
      - function_typical
      - analog_high
-     - -5.017
+     - -0.0988
      - at least -3, at most 3 %
-     - missed
+     - met
    * - analog_high
      - tune
      - function
      - analog_high
-     - -5.017
+     - -0.0988
      - at least -3, at most 3 %
-     - missed
-   * - analog_high
-     - tune
-     - cutoff
-     - analog_high
-     - -
-     - at least -3, at most 3 %
-     - no value
-   * - analog_high
-     - tune
-     - cutoff_stretch
-     - analog_high
-     - -
-     - at least -1.5, at most 1.5 %
-     - no value
+     - met
    * - analog_high
      - tune
      - wakeup
@@ -666,14 +547,14 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - tune
      - power_active
      - analog_high
-     - 2.78
+     - 3.242
      - at most 3 mW
-     - met
+     - missed
    * - analog_high
      - standby
      - idd_powerdown
      - analog_high
-     - 0.3133
+     - 0.0117
      - at most 2 uA
      - met
    * - analog_high
@@ -687,35 +568,28 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - bank
      - bank_span
      - analog_high
-     - 1.647
+     - 1.715
      - at least 1.6667
-     - missed
+     - met
    * - analog_high
      - bank
      - bank_step
      - analog_high
-     - 1.101
+     - 1.135
      - at most 1.2 %
      - met
    * - analog_high
      - compare
      - compare_delay_shift
      - analog_high
-     - 0.126
+     - -0.049
      - at least -1.5, at most 1.5 ns
      - met
    * - analog_high
      - compare
-     - compare_offset
-     - analog_high
-     - -
-     - at most 1.5 mV
-     - no value
-   * - analog_high
-     - compare
      - compare_kick
      - analog_high
-     - 0.2713
+     - 0.0616
      - at most 1 mV
      - met
    * - analog_high
@@ -729,30 +603,16 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - tune
      - function_typical
      - logic_high
-     - 0.6549
+     - -0.1732
      - at least -3, at most 3 %
      - met
    * - logic_high
      - tune
      - function
      - logic_high
-     - 0.6549
+     - -0.1732
      - at least -3, at most 3 %
      - met
-   * - logic_high
-     - tune
-     - cutoff
-     - logic_high
-     - -
-     - at least -3, at most 3 %
-     - no value
-   * - logic_high
-     - tune
-     - cutoff_stretch
-     - logic_high
-     - -
-     - at least -1.5, at most 1.5 %
-     - no value
    * - logic_high
      - tune
      - wakeup
@@ -778,14 +638,14 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - tune
      - power_active
      - logic_high
-     - 2.013
+     - 2.348
      - at most 3 mW
      - met
    * - logic_high
      - standby
      - idd_powerdown
      - logic_high
-     - 0.004738
+     - 0.008552
      - at most 2 uA
      - met
    * - logic_high
@@ -799,35 +659,28 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - bank
      - bank_span
      - logic_high
-     - 1.715
+     - 1.714
      - at least 1.6667
      - met
    * - logic_high
      - bank
      - bank_step
      - logic_high
-     - 1.136
+     - 1.134
      - at most 1.2 %
      - met
    * - logic_high
      - compare
      - compare_delay_shift
      - logic_high
-     - 0.008
+     - 0.084
      - at least -1.5, at most 1.5 ns
      - met
    * - logic_high
      - compare
-     - compare_offset
-     - logic_high
-     - -
-     - at most 1.5 mV
-     - no value
-   * - logic_high
-     - compare
      - compare_kick
      - logic_high
-     - 0.8466
+     - 0.1379
      - at most 1 mV
      - met
    * - logic_high

@@ -136,8 +136,8 @@ The cases of the second reading are listed below.
 The first landed cut was read by three further readings: one of its netlists and waveforms,
 one of the tracking and the supply ramp with a nodal model of the banks, and one that built
 the project from a clean clone. The table gives each finding, its severity, the fix taken
-and the row or run that covers it. Figures name their runs in ``doc/failures.rst``,
-``doc/crossings.rst`` and the README's results.
+and the row or run that covers it. Figures name their runs in the design failures,
+the crossings and the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +178,7 @@ and the row or run that covers it. Figures name their runs in ``doc/failures.rst
      - Op-amp tail 144 mV and CMFB tail 156 mV at slow (larger input and error pairs at a
        lower current density). The new comparator runs at 1.45 V at slow (rows
        ``compare_delay_shift_low`` and ``compare_kick_low``).
-     - the crossings (``doc/crossings.rst``) and the mismatch rows
+     - the crossings (orchid_tune crossings, section 2) and the mismatch rows
    * - L5
      - The supply-ramp run never runs hot.
      - medium
@@ -219,7 +219,7 @@ and the row or run that covers it. Figures name their runs in ``doc/failures.rst
        1.2 % steps (1.756).
      - medium
      - None inside the 6-bit code.
-     - cases ``passives_high`` and ``passives_low`` of ``doc/crossings.rst``, listed in
+     - cases ``passives_high`` and ``passives_low`` of the crossings, listed in
        ``signoff/pending``
    * - L11
      - Set-up works only through tools already installed, d_cosim is not checked, and
@@ -233,4 +233,4 @@ and the row or run that covers it. Figures name their runs in ``doc/failures.rst
      - vdda and vddd at opposite ends are not run.
      - low
      - The benches take the logic supply from the corner's vddd.
-     - cases ``analog_high`` and ``logic_high`` of ``doc/crossings.rst``
+     - cases ``analog_high`` and ``logic_high`` of the crossings

@@ -34,6 +34,12 @@ max = 1.2
 samples = 5
 
 [[spec]]
+name = "bank_step_low"
+figure = "bank.step_max_pct"
+max = 1.2
+at = {vdd = 1.45}
+
+[[spec]]
 name = "thd"
 figure = "thd.thd_dbc"
 max = -60.0
@@ -84,6 +90,7 @@ def test_limits_judged_both_ways(tmp_path):
     assert judged[("analog_high", "bank_span")] == "missed"
     assert ("slow_hot", "thd") not in judged
     assert ("slow_hot", "bank_mismatch") not in judged
+    assert ("slow_hot", "bank_step_low") not in judged
     assert codes == {"slow_hot": 41, "analog_high": None}
     assert "vddd 1.62 V" in crossings.conditions(cases[1])
 

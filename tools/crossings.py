@@ -101,7 +101,7 @@ def table(config, values, codes):
         name = corner["name"]
         for row in rows:
             bench = row["figure"].split(".")[0]
-            if bench not in BENCHES or "samples" in row:
+            if bench not in BENCHES or "samples" in row or "vdd" in row.get("at", {}):
                 continue
             found = [(where, value) for (row_name, where), value in values.items()
                      if row_name == row["name"] and where.split()[0] == name]
@@ -130,7 +130,8 @@ def rst(config, cases, lines, codes):
            f"``signoff sim {config} {' '.join(BENCHES)} --corner CASE --samples 0`` "
            "(``make crossings``), with the drawn core as the benches of the macro simulate it "
            "and the other blocks on their schematics. Rows taken over mismatch samples are "
-           "left out, since the crossings run the nominal sample only.", "",
+           "left out, since the crossings run the nominal sample only, and so are rows that "
+           "set their own supply, since each case fixes its supplies.", "",
            ".. list-table::", "   :header-rows: 1", "", "   * - Case", "     - Conditions",
            "     - Tuned code"]
     for corner in cases:

@@ -109,7 +109,8 @@ code 29, t_ready_us 12.00, fc_error_pct -0.13
 
 `make sim BENCH=thd CORNER=slow` runs one bench at one corner, `make track-corners` the
 in-use tracking at slow and fast, and `make crossings` the crossing cases of
-`doc/crossings.rst`.
+`doc/crossings.rst`. The in-use tracking, which CI runs at tt only, read 0.56 % peak to peak
+at slow and 0.36 % at fast against 0.6 % in `make track-corners` on commit 5794009.
 
 The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, netgen, KLayout,
 Python 3 with venv (NumPy, pytest and gdstk 1.0.2 come from PyPI into build/venv), the
