@@ -52,7 +52,8 @@ The findings of the first reading are listed below.
        code (1.6 to 1.8 % peak to peak at 37.5 kohm).
      - medium
      - R halved to 18.75 kohm, sections at 0.35 um, a budget line of its own.
-     - row ``track_spread`` (tt), missed at 1.19 % and pending; slow and fast not run yet
+     - row ``track_spread`` (tt), missed and pending; row ``track_in_use`` (tt) and
+       ``make track-corners`` at slow and fast (L7)
    * - DR5
      - The cutoff drifts by about -0.05 %/K after tuning as the die warms.
      - medium
@@ -114,10 +115,9 @@ The cases of the second reading are listed below.
      - medium
      - Comparator delay and switch Ron are to hold down to the lowest vdda at which
        bias_ok rises.
-     - not covered yet: the 1 ms ramp run is pending. bias_ok rises at 1.50 to 1.57 V (the
-       startup bench's 20 us ramp at tt, slow and fast), and one compare run at slow with
-       vdda at 1.50 V (``signoff sim signoff/orchid_tune.toml compare --corner slow --at
-       vdd=1.50``) gave no valid delay
+     - rows ``compare_delay_shift_low`` and ``compare_kick_low`` (slow, 1.45 V) and
+       ``slow_ramp`` (slow, both supplies stalled at 1.52 V through the tuning), from the
+       review of the first landing (L9)
    * - R4
      - The model bench cannot see a model that tunes to the wrong code.
      - medium
@@ -187,8 +187,8 @@ the crossings and the README's results.
    * - L6
      - The offset row is one-sided; mean less 3 sigma was -1.97 mV.
      - medium
-     - None beyond the row: the new comparator's 3-sigma range is -1.00 to 0.92 mV
-       (compare bench, 30 samples at tt).
+     - None beyond the row: the new comparator's 3-sigma range is -1.28 to 1.13 mV
+       (``.ci/run`` on commit 22f6dcc, 30 samples at tt).
      - row ``compare_offset`` with ``min = -1.5`` (30 samples, tt)
    * - L7
      - Filter and replica disagree from code to code by about 1 % in use.

@@ -362,7 +362,7 @@ differential stages (gains about 4, 4 and 3) with loads of the same poly as the 
 resistor, so that each gain gm R follows a ratio of two poly resistors, then an output stage
 on a Vgs-over-R current cell of its own and an inverter pair. Its delay is 6.05 ns at tt,
 6.67 ns at slow, 5.73 ns at fast and 7.04 ns at slow and 1.45 V. Its 3-sigma offset over 30
-samples at tt spans -1.00 to 0.92 mV. This gives up the folded-cascode input stage of the
+samples at tt spans -1.28 to 1.13 mV (``.ci/run`` on commit 22f6dcc). This gives up the folded-cascode input stage of the
 plan; the design review records it (L2).
 
 9.2 vhalf moved by 7 mV during the charge phase

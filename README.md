@@ -35,31 +35,35 @@ seven periods of 1 us.
 
 ## Results
 
-The table below is the specification table that `signoff run signoff/orchid_tune.toml`
-(`make check`) wrote to `build/signoff/orchid_tune/spec/table.md`. Every figure comes from
-transistor-level ngspice runs of the schematic at the corners tt (1.8 V, 27 C), slow (ss,
-1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C), with five mismatch
-samples at each corner for the cutoff. No layout is drawn yet, the model, logic and flow
-benches are not built yet, and their rows read "not measured". Rows that are not met stand
-in `signoff/pending` with their reasons.
+The tables below are the specification tables that `.ci/run` (`make check`) wrote to
+`build/signoff/orchid_tune/spec/table.md` and `build/signoff/rbank_core/spec/table.md` on a
+clean clone of commit 22f6dcc with an empty HOME; the whole run took 19 minutes on 8 cores.
+Every figure comes from transistor-level ngspice runs at the corners tt (1.8 V, 27 C), slow
+(ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C), with five
+mismatch samples at each corner for the cutoff. The benches of the macro simulate the drawn
+and extracted rbank_core with the other blocks as schematics (see below), which the table
+calls "on the schematic". The model, logic and flow benches are not built yet, and their
+rows read "not measured". rbank_core passed DRC, LVS and extraction in the same run
+(`SIGNOFF PASS rbank_core`). Rows that are not met stand in `signoff/pending` with their
+reasons, so the macro's configuration ends with `SIGNOFF OPEN`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: tuned cutoff error, whole macro | at least -3, at most 3 | 0.4413 | % | tt | 0.4413 | 0.4413 | met on the schematic |
-| Main function at every corner: tuned cutoff error, whole macro | at least -3, at most 3 | 1.066 | % | slow | 0.3006 | 1.066 | met on the schematic |
-| Cutoff within 3% of 1 MHz after tuning, every corner with mismatch | at least -3, at most 3 | 1.15 | % | slow sample 2 | 0.2158 | 1.15 | met on the schematic |
-| Stretch: cutoff within 1.5% after tuning | at least -1.5, at most 1.5 | 1.15 | % | slow sample 2 | 0.2158 | 1.15 | met on the schematic (stretch) |
+| Main function at typical: tuned cutoff error, whole macro | at least -3, at most 3 | -0.1286 | % | tt | -0.1286 | -0.1286 | met on the schematic |
+| Main function at every corner: tuned cutoff error, whole macro | at least -3, at most 3 | -0.3053 | % | fast | -0.3053 | -0.1286 | met on the schematic |
+| Cutoff within 3% of 1 MHz after tuning, every corner with mismatch | at least -3, at most 3 | -0.4374 | % | fast sample 5 | -0.4374 | 0.4207 | met on the schematic |
+| Stretch: cutoff within 1.5% after tuning | at least -1.5, at most 1.5 | -0.4374 | % | fast sample 5 | -0.4374 | 0.4207 | met on the schematic (stretch) |
 | Wake-up to ready from an 8 MHz reference | at most 20 | 12.253 | us | slow | 11.752 | 12.253 | met on the schematic |
-| THD at 100 kHz, 1.2 Vpp differential output | at most -60 | -99.314 | dBc | slow | -103.07 | -99.314 | met on the schematic |
-| Stretch: THD at 100 kHz, 1.2 Vpp differential output | at most -70 | -99.314 | dBc | slow | -103.07 | -99.314 | met on the schematic (stretch) |
-| Output noise integrated to 1 MHz, from .noise | at most 150 | 71.588 | uV | tt | 71.588 | 71.588 | met on the schematic |
-| Phase margin of the filter loop | at least 55 | 79.104 | deg | fast | 79.104 | 80.124 | met on the schematic |
-| Phase margin of the common-mode feedback loop | at least 50 | 66 | deg | fast | 66 | 70.052 | met on the schematic |
-| Active power, both supplies | at most 3 | 1.9409 | mW | tt | 1.9409 | 1.9409 | met on the schematic |
-| Power-down current of the analog blocks | at most 2 | 0.62611 | uA | fast | 0.62611 | 0.62611 | met on the schematic |
+| THD at 100 kHz, 1.2 Vpp differential output | at most -60 | -83.147 | dBc | slow | -92.83 | -83.147 | met on the schematic |
+| Stretch: THD at 100 kHz, 1.2 Vpp differential output | at most -70 | -83.147 | dBc | slow | -92.83 | -83.147 | met on the schematic (stretch) |
+| Output noise integrated to 1 MHz, from .noise | at most 150 | 41.261 | uV | tt | 41.261 | 41.261 | met on the schematic |
+| Phase margin of the filter loop | at least 55 | 63.381 | deg | fast | 63.381 | 69.419 | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 50 | 63.761 | deg | slow | 63.761 | 64.243 | met on the schematic |
+| Active power, both supplies | at most 3 | 2.7796 | mW | tt | 2.7796 | 2.7796 | met on the schematic |
+| Power-down current of the analog blocks | at most 2 | 0.74746 | uA | fast | 0.74746 | 0.74746 | met on the schematic |
 | Bias start-up from a dead state, within the wake-up time | at most 20 | 0.80655 | us | slow | 0.35428 | 0.80655 | met on the schematic |
-| Bank conductance span, at least 1.25/0.75 (RC product +-25%) | at least 1.6667 | 1.7139 |  | slow | 1.7139 | 1.7149 | met |
-| Largest step of the bank in RC product | at most 1.2 | 1.1347 | % | fast | 1.1322 | 1.1347 | met |
+| Bank conductance span, at least 1.25/0.75 (RC product +-25%) | at least 1.6667 | 1.7133 |  | slow | 1.7133 | 1.7149 | met |
+| Largest step of the bank in RC product | at most 1.2 | 1.1348 | % | fast | 1.1332 | 1.1348 | met |
 | Model cutoff against transistors at the same corner and code | at least -1, at most 1 |  | % |  |  |  | not measured |
 | Self-checking bench of the tuning logic, failures | at most 0 |  |  |  |  |  | not measured |
 | Reset test in Icarus, unknown outputs | at most 0 |  |  |  |  |  | not measured |
@@ -67,12 +71,23 @@ in `signoff/pending` with their reasons.
 | Worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Logic leakage at the fast corner, from Liberty | no limit |  | nW |  |  |  | not measured (stretch) |
-| Tuned cutoff after both supplies ramp over 20 us with pd held low (DR1) | at least -3, at most 3 | 1.066 | % | slow | 0.4413 | 1.066 | met on the schematic |
-| Tuned cutoff with vddd rising last, and after a dip on vddd alone (R2) | at least -3, at most 3 | 0.4413 | % | tt order=1 | 0.4413 | 0.4413 | met on the schematic |
-| Replica crossing time times lpf cutoff over all 64 codes, peak to peak (DR4) | at most 0.6 | 1.1918 | % | tt | 1.1918 | 1.1918 | missed on the schematic |
-| Comparator delay on the replica ramp, shift from its typical value (DR3) | at least -1.5, at most 1.5 | 0.821 | ns | fast | -0.505 | 0.821 | met on the schematic |
-| Comparator input offset, 3 sigma (DR3) | at most 1.5 | 1.3013 | mV | tt, 3sigma of 30 samples | -1.9688 | 1.3013 | met on the schematic |
-| Kickback on vhalf at the comparator's decision (DR9) | at most 1 | 0.8553 | mV | fast | 0.6852 | 0.8553 | met on the schematic |
+| Tuned cutoff after both supplies ramp over 20 us with pd held low (DR1) | at least -3, at most 3 | -0.3053 | % | fast | -0.3053 | -0.1286 | met on the schematic |
+| Tuned cutoff with vddd rising last, and after a dip on vddd alone (R2) | at least -3, at most 3 | -0.1297 | % | tt order=2 | -0.1297 | -0.1286 | met on the schematic |
+| Tuned cutoff after both supplies stall at 1.52 V through the tuning and then rise to 1.62 V | at least -3, at most 3 | -0.2292 | % | slow order=3 | -0.2292 | -0.2292 | met on the schematic |
+| Replica crossing time times lpf cutoff over all 64 codes, peak to peak, -3 dB from DC (DR4) | at most 0.6 | 1.5286 | % | tt | 1.5286 | 1.5286 | missed on the schematic |
+| Replica crossing time times lpf cutoff, capacitors scaled to 1 MHz at each code, peak to peak (L7, L8) | at most 0.6 | 0.4352 | % | tt use=1 | 0.4352 | 0.4352 | met on the schematic |
+| Comparator delay on the replica ramp, on the bias block's current, shift from its typical value (DR3) | at least -1.5, at most 1.5 | 0.634 | ns | slow | -0.308 | 0.634 | met on the schematic |
+| Comparator delay shift with both supplies at 1.45 V | at least -1.5, at most 1.5 | 0.999 | ns | slow vdd=1.45 vddd=1.45 | 0.999 | 0.999 | met on the schematic |
+| Comparator input offset, 3 sigma on both sides of the mean (DR3) | at least -1.5, at most 1.5 | -1.2837 | mV | tt, 3sigma of 30 samples | -1.2837 | 1.125 | met on the schematic |
+| Change of vhalf from the discharge release to the crossing, after the 4 us settle (DR9) | at most 1 | 0.2614 | mV | fast | 0.1071 | 0.2614 | met on the schematic |
+| Change of vhalf over a charge phase with both supplies at 1.45 V | at most 1 | 0.0666 | mV | slow vdd=1.45 vddd=1.45 | 0.0666 | 0.0666 | met on the schematic |
+| Op-amp output common mode within 50 mV of vdda/2 after pd falls (L1) | at most 3 | 0.33764 | us | slow | 0.10368 | 0.33764 | met on the schematic |
+
+The drawn core on its own:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Largest step of the drawn and extracted bank in RC product, every code | at most 1.2 | 1.1348 | % | fast | 1.1332 | 1.1348 | met |
 
 ## Ports
 
