@@ -13,7 +13,7 @@ MAGIC   := build/extracted/rbank_core.spice
 FRINGE  := build/fringe/ready
 CORNERS := signoff/orchid_tune.toml crossings/crossings.toml
 
-.PHONY: all venv rtl preflight layout fringe gmid tune sim track-corners crossings test logic-test check clean
+.PHONY: all venv rtl preflight layout fringe gmid tune sim track-corners crossings datasheet test logic-test check clean
 
 all: rtl layout fringe
 
@@ -26,7 +26,7 @@ venv: $(VENV)/ready
 
 $(VENV)/ready:
 	$(SYSTEM_PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest gdstk==1.0.2
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest gdstk==1.0.2 matplotlib
 	touch $@
 
 rtl: $(COSIM)
@@ -108,6 +108,12 @@ crossings: preflight fringe
 	  --samples 0 -j 6 --out build/crossings/run | tee build/crossings/run.log
 	$(PYTHON) tools/crossings.py crossings/crossings.toml build/crossings/run \
 	  build/crossings/run.log doc/crossings.rst
+
+# Datasheet curves and its figure table, from the last signoff run of the
+# macro (make check); RUN_NAME names that run in the captions
+RUN_NAME ?= the last make check
+datasheet: $(VENV)/ready
+	$(PYTHON) tools/datasheet_plots.py $(CONFIG) build/signoff/orchid_tune doc "$(RUN_NAME)"
 
 # ------------------------------------------------------------------------
 # checks

@@ -58,6 +58,20 @@ while k < 64
   set fc_last = "$&fc"
   echo "$&k $&fc $scale_now" >> track_filter.txt
 
+  * magnitude response at three codes, for the datasheet
+  let response_db = gain
+  set wr_singlescale
+  set wr_vecnames
+  if in_use < 0.5 and k = 0
+    wrdata track_response_0.txt response_db
+  end
+  if in_use < 0.5 and k = 32
+    wrdata track_response_32.txt response_db
+  end
+  if in_use < 0.5 and k = 63
+    wrdata track_response_63.txt response_db
+  end
+
   * replica charge from the release of the discharge switch
   alter ven dc = $&analog
   alter vpdf dc = $&analog

@@ -6,7 +6,7 @@
 * (steady step plus tone), f_tone and vsup. tools/tune_fit.py reads the two files written here.
 .control
 save v(inp) v(inn) v(outp) v(outn) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-+ v(vdda) v(vddd) i(vdda) i(vddd)
++ v(vdda) v(vddd) i(vdda) i(vddd) v(pd) v(xdut.vrep) v(xdut.vhalf)
 run
 
 let half = vsup / 2
@@ -46,6 +46,13 @@ if t_ready gt 0
   set wr_vecnames
   set wr_singlescale
   wrdata tune_wave.txt vin vout ready
+
+  * wake-up sequence, for the datasheet
+  let pd_level = v(pd)
+  let replica = v(xdut.vrep)
+  let threshold = v(xdut.vhalf)
+  let code_level = (v(code0) gt half) + 2 * (v(code1) gt half) + 4 * (v(code2) gt half) + 8 * (v(code3) gt half) + 16 * (v(code4) gt half) + 32 * (v(code5) gt half)
+  wrdata tune_wake.txt pd_level replica threshold code_level ready
   echo "$&t_base_from $&t_base_to $&t_fit_from $&t_fit_to $&f_tone $&vsup" > tune_windows.txt
 else
   echo "ready never rose"
