@@ -127,3 +127,18 @@ check: preflight fringe test
 
 clean:
 	rm -rf build spec
+
+# ------------------------------------------------------------------------
+# real-number model
+# ------------------------------------------------------------------------
+MODEL_SOURCES := model/orchid_tune_model_tb.sv model/orchid_tune_model.sv model/rbank_model.sv \
+                 model/replica_model.sv model/biquad_model.sv $(RTL)
+MODEL_IMAGE   := build/model/orchid_tune_model_tb.vvp
+
+.PHONY: model
+
+model: $(MODEL_IMAGE)
+
+$(MODEL_IMAGE): $(MODEL_SOURCES)
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
