@@ -115,8 +115,8 @@ crossings: preflight fringe
 test: logic-test $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-logic-test: $(VENV)/ready
-	$(PYTHON) tests/logic/run.py
+logic-test:
+	python3 tools/logic_bench.py --strict --out build/logic
 
 # Both configurations run, and a failure of the first does not hide the second.
 check: preflight fringe test
@@ -142,3 +142,12 @@ model: $(MODEL_IMAGE)
 $(MODEL_IMAGE): $(MODEL_SOURCES)
 	mkdir -p build/model
 	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+# ------------------------------------------------------------------------
+# tune_ctrl through the stock flow
+# ------------------------------------------------------------------------
+.PHONY: flow
+
+# Two cores at most, since the machine is shared with the ngspice benches.
+flow:
+	python3 tools/flow_bench.py build/flow/orfs

@@ -77,6 +77,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--model", default="model", help="folder of the real-number model")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
+    parser.add_argument("--strict", action="store_true",
+                        help="exit non-zero on a failure or an unknown output, for make")
     args = parser.parse_args()
 
     models = sorted(path for path in glob.glob(os.path.join(args.model, "*.sv"))
@@ -110,6 +112,8 @@ def main():
     print(f"misses = {len(result['misses'])}")
     print(f"failures = {len(result['failures'])}")
     print(f"unknown_outputs = {result['unknown_outputs']}")
+    if args.strict and (result["failures"] or result["unknown_outputs"]):
+        return 1
     return 0
 
 
