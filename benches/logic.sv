@@ -8,11 +8,11 @@ module logic_tb;
     // --------------------------------------------------------------------
     // stimulus and device
     // --------------------------------------------------------------------
-    localparam real PERIOD_NS    = 125.0;
-    localparam real WINDOW_NS    = 500.0;
-    localparam real READY_MAX_NS = 20000.0;
-    localparam real CUTOFF_HZ    = 1.0e6;
-    localparam real CUTOFF_TOL   = 0.03;
+    localparam real PERIOD_NS        = 125.0;
+    localparam real WINDOW_NS        = 500.0;
+    localparam real READY_MAX_NS     = 20000.0;
+    localparam real CUTOFF_HZ        = 1.0e6;
+    localparam real CUTOFF_TOLERANCE = 0.03;
 
     logic       clk      = 1'b0;
     logic       clock_on = 1'b1;
@@ -176,8 +176,8 @@ module logic_tb;
     endtask
 
     function automatic logic cutoff_ok();
-        cutoff_ok = dut.fc_hz >= CUTOFF_HZ * (1.0 - CUTOFF_TOL) &&
-                    dut.fc_hz <= CUTOFF_HZ * (1.0 + CUTOFF_TOL);
+        cutoff_ok = dut.fc_hz >= CUTOFF_HZ * (1.0 - CUTOFF_TOLERANCE) &&
+                    dut.fc_hz <= CUTOFF_HZ * (1.0 + CUTOFF_TOLERANCE);
     endfunction
 
     function automatic string outputs_text();
@@ -377,6 +377,17 @@ module logic_tb;
               $sformatf("code %0d at rc_scale %0.3f, %0d expected", code, rc_scale, end_code));
     endtask
 
+    // Reset by bias_ok alone with no clock, then one wake-up.
+    task automatic reset_bias_ok_suite();
+        clock_on = 1'b0;
+        #20;
+        check("reset_bias_ok_no_clock", {dis, en, ready} === 3'b000 && code === 6'd32 && comp !== 1'bx,
+              $sformatf("%s, comp %b, bias_ok low and no clock edge yet", outputs_text(), comp));
+        clock_on = 1'b1;
+        #(3.3 * PERIOD_NS);
+        tune_and_check("reset_bias_ok_wake", 1'b1);
+    endtask
+
     // One wake-up inside the range, which must meet the cutoff.
     task automatic sweep_suite();
         #(3.3 * PERIOD_NS);
@@ -392,9 +403,9 @@ module logic_tb;
         if (suite == "sweep") prefix = $sformatf("sweep_%0.0f", 100.0 * rc_scale);
         else                  prefix = suite;
 
-        // the reset is asserted after time 0, where Icarus can miss its edge
+        // The reset is asserted after time 0, where Icarus can miss its edge.
         #1;
-        pd      = 1'b1;
+        pd      = (suite != "reset_bias_ok");
         bias_ok = 1'b0;
 
         if (suite == "main")
@@ -405,6 +416,8 @@ module logic_tb;
             range_suite("code_high", 63);
         else if (suite == "sweep")
             sweep_suite();
+        else if (suite == "reset_bias_ok")
+            reset_bias_ok_suite();
         else
             check("suite_known", 1'b0, $sformatf("no suite named %s", suite));
 

@@ -17,13 +17,14 @@ RTL = "rtl/tune_ctrl.sv"
 # The range suites push the RC product past both ends of the bank's range
 # (0.75 to 1.29 of nominal), the sweep suites stay inside it.
 SUITES = [
-    ("main",      1.00),
-    ("code_low",  0.60),
-    ("code_high", 1.50),
-    ("sweep",     0.80),
-    ("sweep",     0.90),
-    ("sweep",     1.10),
-    ("sweep",     1.25),
+    ("main",          1.00),
+    ("reset_bias_ok", 1.00),
+    ("code_low",      0.60),
+    ("code_high",     1.50),
+    ("sweep",         0.80),
+    ("sweep",         0.90),
+    ("sweep",         1.10),
+    ("sweep",         1.25),
 ]
 
 # ---------------------------------------------------------------- listed misses
