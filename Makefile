@@ -121,8 +121,8 @@ datasheet: $(VENV)/ready
 test: logic-test $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-logic-test: $(VENV)/ready
-	$(PYTHON) tests/logic/run.py
+logic-test:
+	python3 tools/logic_bench.py --strict --out build/logic
 
 # Both configurations run, and a failure of the first does not hide the second.
 check: preflight fringe test
@@ -133,3 +133,27 @@ check: preflight fringe test
 
 clean:
 	rm -rf build spec
+
+# ------------------------------------------------------------------------
+# real-number model
+# ------------------------------------------------------------------------
+MODEL_SOURCES := model/orchid_tune_model_tb.sv model/orchid_tune_model.sv model/rbank_model.sv \
+                 model/replica_model.sv model/biquad_model.sv $(RTL)
+MODEL_IMAGE   := build/model/orchid_tune_model_tb.vvp
+
+.PHONY: model
+
+model: $(MODEL_IMAGE)
+
+$(MODEL_IMAGE): $(MODEL_SOURCES)
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+# ------------------------------------------------------------------------
+# tune_ctrl through the stock flow
+# ------------------------------------------------------------------------
+.PHONY: flow
+
+# Two cores at most, since the machine is shared with the ngspice benches.
+flow:
+	python3 tools/flow_bench.py build/flow/orfs
