@@ -32,8 +32,8 @@ The findings of the first reading are listed below.
      - high
      - tune_ctrl is held in reset while pd is high or bias_ok is low and starts on the
        level. bias_ok needs the bias current and both supplies above their thresholds.
-     - row ``powerup_cutoff`` (tt, slow); cases ``unknown_start_*`` of
-       ``tests/logic`` (no reset first, bias_ok rising late)
+     - row ``powerup_cutoff`` (every corner); case ``unknown_start_outputs`` and the
+       ``reset_bias_ok_*`` cases of the logic bench (no reset first, bias_ok rising late)
    * - DR2
      - Replica design centre without comparator delay, node parasitics, GBW shift or the
        half-step offset leaves the tuned cutoff 2 to 3 % high.
@@ -58,7 +58,7 @@ The findings of the first reading are listed below.
      - The cutoff drifts by about -0.05 %/K after tuning as the die warms.
      - medium
      - retune input; the datasheet states the drift.
-     - retune cases of ``tests/logic``; the warm-up model run is not built yet (pending)
+     - retune cases of the logic bench; the warm-up model run is not built yet (pending)
    * - DR6
      - Fitting the tone with a DC gain of exactly -1 reads gain errors as cutoff errors.
      - medium
@@ -103,7 +103,7 @@ The cases of the second reading are listed below.
      - pd (and bias_ok low) force dis, en and ready to 0 asynchronously, with or without
        a clock.
      - row ``idd_powerdown`` runs the whole macro with the logic in reset;
-       cases ``pd_async_search`` and ``bias_ok_async_*`` of ``tests/logic``
+       cases ``pd_async_search`` and ``bias_ok_async_*`` of the logic bench
        (clock stopped)
    * - R2
      - vddd rising after vdda leaves the logic in a random state with ready high.
@@ -128,7 +128,7 @@ The cases of the second reading are listed below.
      - medium
      - Each synchronised rising edge of retune starts exactly one tuning.
      - cases ``retune_pulse_*``, ``retune_level_one_tuning`` and
-       ``retune_release_no_tuning`` of ``tests/logic``
+       ``retune_release_no_tuning`` of the logic bench
 
 4. Review of the first landing
 ==============================
