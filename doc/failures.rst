@@ -386,3 +386,30 @@ in the wrong direction, which gave -3.52 %: a smaller Crep asks for a larger R. 
 was then raised to 149 units (+0.67 % at tt, +0.42 % at slow, +0.54 % at fast) and set at
 148 units, which gives -0.13 % at tt (code 29), -0.23 % at slow (code 53) and -0.31 % at fast
 (code 7).
+
+9.4 Folded-cascode input stage ahead of the resistor-loaded stages
+-------------------------------------------------------------------
+
+A folded-cascode input stage was tried in front of the resistor-loaded gain stages: an NMOS
+pair folding into low-Vt PMOS cascodes, long PMOS folding sources, poly loads over a
+common-mode diode, and cross-coupled plates from each input to the opposite cascode output.
+The runs are the compare bench at tt, slow, fast and slow at 1.45 V, and 30 samples at tt.
+
+- First cut, 200/1.6 pair and no plates: vhalf rose by 1.92 mV at tt. The pair's drains sit
+  on the low-impedance folding nodes, so nothing returns the gate charge that the device on
+  vhalf gives up. Plates of 10 um by 10 um cut it to 0.50 mV at slow and fast.
+- With the folding nodes parked at vdd in power-down, each low-Vt cascode leaked 0.65 uA
+  into its load at fast (1560 nA in all). The folding nodes now park low.
+- The first stage's lag (its load times the second-stage gates and the plates) made the
+  delay 10.73 ns at slow and 1.45 V against about 8.9 ns at tt. A smaller second-stage pair,
+  a pair at L 1 and a first-stage gain of about 3 brought the shift at 1.45 V to +1.41 ns.
+- With a 5 uA reference, the folding sources' gate line slewed across about 13 pF and was
+  still 0.6 V from its final value 1 us after en at slow and 1.45 V. The reference is 15 uA.
+
+The last version met the delay rows (+0.81 ns at slow, -0.32 ns at fast, +1.41 ns at 1.45 V)
+but moved vhalf by 1.03 to 1.31 mV against 1.0 mV, spread its offset to -1.62 to +1.70 mV
+(3 sigma) against 1.5 mV, and drew 438 nA at fast in power-down through a widened output
+inverter. Larger plates would load the first stage and push the shift at 1.45 V past
+1.5 ns, and more input-stage current would have to come from the later stages, since the
+comparator already drew 292 of its 300 uA at tt. After three attempts the resistor-loaded
+chain of section 9.1, which meets every row, stays in the macro.
