@@ -160,8 +160,10 @@ the crossings and the README's results.
      - The folded cascode shifted by +1.81 ns (slow) and -1.84 ns (fast) on the bias
        block, and by 16.3 ns at 1.45 V. It is replaced by three resistor-loaded stages,
        whose gains follow ratios of poly resistors, and an output stage on a Vgs-over-R
-       current of its own (failures, section 9.1). This departs from the plan's
-       folded-cascode input stage.
+       current of its own (failures, section 9.1). This departs from the folded-cascode
+       comparator of the specification and the plan. Three attempts at a folded-cascode
+       input stage missed the kick and offset rows (failures, section 9.4), so the
+       departure stands open in the pending list.
      - row ``compare_delay_shift`` (every corner) on the compare bench fed by the bias block
    * - L3
      - vhalf creeps by up to 8.5 mV during a charge phase, and the kick row looks only 1 ns
