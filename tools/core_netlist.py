@@ -214,11 +214,13 @@ def main(argv):
             body, count = add_fringe(text, value)
             path = pattern.format(corner=name)
             os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-            with open(path, "w") as handle:
+            # written aside and renamed, so that a run reading it never sees half a file
+            with open(path + ".part", "w") as handle:
                 handle.write(f"* written by tools/core_netlist.py from {netlist} for corner {name} "
                              f"(res {res}, cap {cap}): {count} resistors with "
                              f"{COEFFICIENT} = {value:.3e} F/m\n")
                 handle.write(body)
+            os.replace(path + ".part", path)
     except (OSError, FringeError) as error:
         print(f"core_netlist: {error}", file=sys.stderr)
         return 1

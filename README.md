@@ -12,6 +12,8 @@ comparator flags whether it crossed half supply before four reference periods en
 successive-approximation register (tune_ctrl) sets the common code of all seven banks in
 seven periods of 1 us.
 
+The datasheet is `doc/datasheet.rst`.
+
 ```
               +------------------------- rbank_core (drawn) ---------------------------+
  inp/inn ---> | R1p R2p R3p R1n R2n R3n  (6 filter banks)        Rrep (replica bank)   |
@@ -164,9 +166,11 @@ trunks at the left edge, labelled in the top cell.
 |---|---|
 | spice/ | one SPICE subcircuit per block, and the top level |
 | rtl/ | tune_ctrl and its d_cosim wrapper |
-| benches/ | ngspice testbenches, one per bench of the sign-off configurations |
-| tools/ | gm/ID tables, the bank generator, the layout script, the core netlist, the cutoff fit, the track figures and the crossings report |
-| tests/ | unit tests of the measurements, the logic testbench, test decks (cases/) and planted faults (faults/) |
+| model/ | real-number SystemVerilog model of the bank, replica, comparator and biquad around tune_ctrl |
+| flow/ | the stock OpenROAD flow's configuration and constraints for tune_ctrl |
+| benches/ | ngspice testbenches, one per bench of the sign-off configurations, and the logic testbench |
+| tools/ | gm/ID tables, the bank generator, the layout script, the core netlist, the cutoff fit, the track figures, the crossings report, the model, logic and flow benches, and the datasheet curves |
+| tests/ | unit tests of the measurements, test decks (cases/) and planted faults (faults/) |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | crossings/ | the crossing cases, run outside CI |
-| doc/ | design review, design failures, crossings and the layout picture |
+| doc/ | datasheet and its curves, design review, design failures, crossings and the layout picture |
