@@ -12,8 +12,6 @@ comparator flags whether it crossed half supply before four reference periods en
 successive-approximation register (tune_ctrl) sets the common code of all seven banks in
 seven periods of 1 us.
 
-The datasheet is `doc/datasheet.rst`.
-
 ```
               +------------------------- rbank_core (drawn) ---------------------------+
  inp/inn ---> | R1p R2p R3p R1n R2n R3n  (6 filter banks)        Rrep (replica bank)   |
@@ -173,4 +171,4 @@ trunks at the left edge, labelled in the top cell.
 | tests/ | unit tests of the measurements, test decks (cases/) and planted faults (faults/) |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | crossings/ | the crossing cases, run outside CI |
-| doc/ | datasheet and its curves, design review, design failures, crossings and the layout picture |
+| doc/ | design review, design failures, crossings and the layout picture |
