@@ -37,15 +37,16 @@ seven periods of 1 us.
 
 The tables below are the specification tables that `.ci/run` (`make check`) wrote to
 `build/signoff/orchid_tune/spec/table.md` and `build/signoff/rbank_core/spec/table.md` on a
-clean clone of commit 22f6dcc with an empty HOME; the whole run took 19 minutes on 8 cores.
-Every figure comes from transistor-level ngspice runs at the corners tt (1.8 V, 27 C), slow
-(ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C), with five
+clean clone of commit de01f11 with an empty HOME; the whole run took 14 minutes on 8 cores.
+Every analog figure comes from transistor-level ngspice runs at the corners tt (1.8 V, 27 C),
+slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C), with five
 mismatch samples at each corner for the cutoff. The benches of the macro simulate the drawn
 and extracted rbank_core with the other blocks as schematics (see below), which the table
-calls "on the schematic". The model, logic and flow benches are not built yet, and their
-rows read "not measured". rbank_core passed DRC, LVS and extraction in the same run
-(`SIGNOFF PASS rbank_core`). Rows that are not met stand in `signoff/pending` with their
-reasons, so the macro's configuration ends with `SIGNOFF OPEN`.
+calls "on the schematic". The logic rows come from the logic bench in Icarus and the stock
+OpenROAD flow. The model bench is not merged yet, so its row reads "not measured".
+rbank_core passed DRC, LVS and extraction in the same run (`SIGNOFF PASS rbank_core`). Rows
+that are not met stand in `signoff/pending` with their reasons, so the macro's
+configuration ends with `SIGNOFF OPEN`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -65,12 +66,12 @@ reasons, so the macro's configuration ends with `SIGNOFF OPEN`.
 | Bank conductance span, at least 1.25/0.75 (RC product +-25%) | at least 1.6667 | 1.7133 |  | slow | 1.7133 | 1.7149 | met |
 | Largest step of the bank in RC product | at most 1.2 | 1.1348 | % | fast | 1.1332 | 1.1348 | met |
 | Model cutoff against transistors at the same corner and code | at least -1, at most 1 |  | % |  |  |  | not measured |
-| Self-checking bench of the tuning logic, failures | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus, unknown outputs | at most 0 |  |  |  |  |  | not measured |
-| Routed logic, router violations | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Logic leakage at the fast corner, from Liberty | no limit |  | nW |  |  |  | not measured (stretch) |
+| Self-checking bench of the tuning logic, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test in Icarus, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routed logic, router violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 97.277 | ns | tt | 97.277 | 97.277 | met |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.0966 | ns | tt | 0.0966 | 0.0966 | met |
+| Logic leakage at the fast corner, from Liberty | no limit | 2013.5 | nW | tt | 2013.5 | 2013.5 | measured (stretch) |
 | Tuned cutoff after both supplies ramp over 20 us with pd held low (DR1) | at least -3, at most 3 | -0.3053 | % | fast | -0.3053 | -0.1286 | met on the schematic |
 | Tuned cutoff with vddd rising last, and after a dip on vddd alone (R2) | at least -3, at most 3 | -0.1297 | % | tt order=2 | -0.1297 | -0.1286 | met on the schematic |
 | Tuned cutoff after both supplies stall at 1.52 V through the tuning and then rise to 1.62 V | at least -3, at most 3 | -0.2292 | % | slow order=3 | -0.2292 | -0.2292 | met on the schematic |
@@ -167,7 +168,7 @@ trunks at the left edge, labelled in the top cell.
 | model/ | real-number SystemVerilog model of the bank, replica, comparator and biquad around tune_ctrl |
 | flow/ | the stock OpenROAD flow's configuration and constraints for tune_ctrl |
 | benches/ | ngspice testbenches, one per bench of the sign-off configurations, and the logic testbench |
-| tools/ | gm/ID tables, the bank generator, the layout script, the core netlist, the cutoff fit, the track figures, the crossings report, the model, logic and flow benches, and the datasheet curves |
+| tools/ | gm/ID tables, the bank generator, the layout script, the core netlist, the cutoff fit, the track figures, the crossings report, the logic and flow benches, and the datasheet curves |
 | tests/ | unit tests of the measurements, test decks (cases/) and planted faults (faults/) |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | crossings/ | the crossing cases, run outside CI |
