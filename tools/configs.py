@@ -26,3 +26,13 @@ def load(config, seen=None):
         corners += more_corners
         rows += more_rows
     return corners + data.get("corner", []), rows + data.get("spec", [])
+
+
+def limit_text(row):
+    """A row's limits in words, "at least A, at most B", or "" for none."""
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts)

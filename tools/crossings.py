@@ -83,12 +83,8 @@ def status(row, value):
 
 
 def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return ", ".join(parts) + (f" {row['unit']}" if row.get("unit") and parts else "")
+    text = configs.limit_text(row)
+    return text + (f" {row['unit']}" if row.get("unit") and text else "")
 
 
 def table(config, values, codes):

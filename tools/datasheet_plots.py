@@ -81,12 +81,7 @@ def cutoff_points(values):
 # figure table
 # ------------------------------------------------------------------------
 def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return ", ".join(parts) or "none"
+    return configs.limit_text(row) or "none"
 
 
 def table_lines(rows, values):
