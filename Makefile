@@ -135,10 +135,25 @@ MODEL_SOURCES := model/orchid_tune_model_tb.sv model/orchid_tune_model.sv model/
                  model/replica_model.sv model/biquad_model.sv $(RTL)
 MODEL_IMAGE   := build/model/orchid_tune_model_tb.vvp
 
-.PHONY: model
+.PHONY: model drift sweep
 
 model: $(MODEL_IMAGE)
 
 $(MODEL_IMAGE): $(MODEL_SOURCES)
 	mkdir -p build/model
 	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+# matplotlib is needed by the sweep's plot only, so it stays out of the main venv rule
+$(VENV)/plots: $(VENV)/ready
+	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib
+	touch $@
+
+# Tuned at -40 C and 27 C, then warmed to 105 C without a retune (tt, 1.8 V)
+drift: preflight fringe
+	signoff sim signoff/model_runs.toml model_drift --corner tt --samples 0 -j 1 \
+	  --out build/drift | tee build/drift.log
+
+# Tuned cutoff over RC products of 0.70 to 1.40 (tt), into doc/model_sweep.*
+sweep: preflight fringe $(VENV)/plots
+	signoff sim signoff/model_runs.toml model_sweep --corner tt --samples 0 -j 1 \
+	  --out build/sweep | tee build/sweep.log

@@ -33,9 +33,9 @@ module biquad_model (
     initial begin
         if (!$value$plusargs("c2=%f",       c2))       c2       = 16.0e-12;
         if (!$value$plusargs("cx=%f",       cx))       cx       = 36.0e-12;
-        if (!$value$plusargs("a0=%f",       a0))       a0       = 3000.0;
-        if (!$value$plusargs("gbw_hz=%f",   gbw_hz))   gbw_hz   = 200.0e6;
-        if (!$value$plusargs("f_p2_hz=%f",  f_p2_hz))  f_p2_hz  = 1.0e9;
+        if (!$value$plusargs("a0=%f",       a0))       a0       = 1004.0;
+        if (!$value$plusargs("gbw_hz=%f",   gbw_hz))   gbw_hz   = 296.0e6;
+        if (!$value$plusargs("f_p2_hz=%f",  f_p2_hz))  f_p2_hz  = 1.0e15;
         if (!$value$plusargs("f_tone=%f",   f_tone))   f_tone   = 1.0e6;
         if (!$value$plusargs("rc_scale=%f", rc_scale)) rc_scale = 1.0;
         if (!$value$plusargs("tc_c=%f",     tc_c))     tc_c     = 0.0;

@@ -28,9 +28,9 @@ module rbank_model #(
     logic loaded = 1'b0;
 
     initial begin
-        r_unit = 17.2e3;
-        if (!$value$plusargs({NAME, "_g_fixed=%f"},    g_fixed))  g_fixed  = 11.0 / (4.0 * r_unit);
-        if (!$value$plusargs({NAME, "_r_switch=%f"},   r_switch)) r_switch = 70.0;
+        r_unit = 17.16e3;
+        if (!$value$plusargs({NAME, "_g_fixed=%f"},    g_fixed))  g_fixed  = 1.6025e-4;
+        if (!$value$plusargs({NAME, "_r_switch=%f"},   r_switch)) r_switch = 25.1;
         if (!$value$plusargs({NAME, "_tc_g=%f"},       tc_g))     tc_g     = 0.0;
         if (!$value$plusargs("temp=%f",                temp_fit)) temp_fit = 27.0;
         for (int k = 0; k < 6; k++)

@@ -29,13 +29,13 @@ module replica_model (
     logic loaded = 1'b0;
 
     initial begin
-        if (!$value$plusargs("c_rep=%f",      c_rep))      c_rep      = 1.50e-10;
-        if (!$value$plusargs("c_rep_step=%f", c_rep_step)) c_rep_step = 0.0;
+        if (!$value$plusargs("c_rep=%f",      c_rep))      c_rep      = 1.508e-10;
+        if (!$value$plusargs("c_rep_step=%f", c_rep_step)) c_rep_step = 1.95e-14;
         if (!$value$plusargs("vdda=%f",       vdda))       vdda       = 1.8;
         if (!$value$plusargs("vhalf=%f",      vhalf))      vhalf      = vdda / 2.0;
         if (!$value$plusargs("v_offset=%f",   v_offset))   v_offset   = 0.0;
-        if (!$value$plusargs("t_delay=%f",    t_delay))    t_delay    = 6.05e-9;
-        if (!$value$plusargs("t_dis=%f",      t_dis))      t_dis      = 0.3e-9;
+        if (!$value$plusargs("t_delay=%f",    t_delay))    t_delay    = 7.09e-9;
+        if (!$value$plusargs("t_dis=%f",      t_dis))      t_dis      = 1.01e-9;
         if (!$value$plusargs("rc_scale=%f",   rc_scale))   rc_scale   = 1.0;
         loaded = 1'b1;
     end
