@@ -101,8 +101,8 @@ def run_spice(body_path, header, netlist, folder, name):
     text = inline(body_path).replace("$ROOT", ROOT)
     deck = f"* {name} at the corner of {os.path.basename(folder)}\n" \
            f".include {header}\n.include {netlist}\n{text}"
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        raise BenchError("SPICE_USERINIT_DIR not set, so ngspice would start without the kit's settings")
     deck_path = os.path.join(folder, f"{name}.sp")
     with open(deck_path, "w") as handle:
         handle.write(deck)
