@@ -145,7 +145,7 @@ $(MODEL_IMAGE): $(MODEL_SOURCES)
 
 # matplotlib is needed by the sweep's plot only, so it stays out of the main venv rule
 $(VENV)/plots: $(VENV)/ready
-	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	touch $@
 
 # Tuned at -40 C and 27 C, then warmed to 105 C without a retune (tt, 1.8 V)
