@@ -141,7 +141,7 @@ MODEL_SOURCES := model/orchid_tune_model_tb.sv model/orchid_tune_model.sv model/
                  model/replica_model.sv model/biquad_model.sv $(RTL)
 MODEL_IMAGE   := build/model/orchid_tune_model_tb.vvp
 
-.PHONY: model
+.PHONY: model drift sweep
 
 model: $(MODEL_IMAGE)
 
@@ -157,3 +157,16 @@ $(MODEL_IMAGE): $(MODEL_SOURCES)
 # Two cores at most, since the machine is shared with the ngspice benches.
 flow:
 	python3 tools/flow_bench.py build/flow/orfs
+
+# ------------------------------------------------------------------------
+# model records too long for CI
+# ------------------------------------------------------------------------
+# Tuned at -40 C and 27 C, then warmed to 105 C without a retune (tt, 1.8 V)
+drift: preflight fringe
+	signoff sim signoff/model_runs.toml model_drift --corner tt --samples 0 -j 1 \
+	  --out build/drift | tee build/drift.log
+
+# Tuned cutoff over RC products of 0.70 to 1.40 (tt), into doc/model_sweep.*
+sweep: preflight fringe $(VENV)/ready
+	signoff sim signoff/model_runs.toml model_sweep --corner tt --samples 0 -j 1 \
+	  --out build/sweep | tee build/sweep.log
