@@ -413,3 +413,71 @@ inverter. Larger plates would load the first stage and push the shift at 1.45 V 
 1.5 ns, and more input-stage current would have to come from the later stages, since the
 comparator already drew 292 of its 300 uA at tt. After three attempts the resistor-loaded
 chain of section 9.1, which meets every row, stays in the macro.
+
+10. Real-number model
+=====================
+
+10.1 Comparator model missed the release
+-----------------------------------------
+
+The replica model's comparator first waited for the crossing inside its ``always`` block, so
+a discharge edge that came while it waited was not seen and the next decision was taken on
+the previous charge. Each release now starts its own wait with ``fork ... join_none``, and a
+wait whose charge number is no longer the current one does not set the output.
+
+10.2 Parameters not applied at time zero
+----------------------------------------
+
+The bank, replica and biquad models compute their figures in ``always @*`` blocks. Icarus
+does not run such a block at time zero, so the figures stayed at zero until the code first
+changed, and a search that kept code 32 read a conductance of zero. Each model sets a
+``loaded`` flag at the end of its parameter block and lists it in its sensitivity.
+
+10.3 Bank runs out of memory over the codes
+-------------------------------------------
+
+The bank's DC runs over the six bits kept every plot, and ngspice's memory grew with each
+operating point. The bench now destroys the plot after reading its currents.
+
+10.4 Start-up file replaced
+---------------------------
+
+The model bench first ran ngspice with a start-up file of its own. This left out the kit's
+settings that signoff's start-up file holds, and the kit's transistor models stopped with a
+Pclm parameter error. The bench now runs with the start-up folder that signoff sets and
+fails if it is not set.
+
+11. Logic bench and flow
+========================
+
+11.1 Reset missed at time zero
+------------------------------
+
+The logic bench set pd high in its first statement at time 0, and Icarus could order that
+edge before tune_ctrl's asynchronous reset was sensitive to it, so a case began from an
+unknown state. The bench now raises pd 1 ns after time 0.
+
+11.2 Case statement on strings
+------------------------------
+
+Icarus rejected a ``case`` statement and a ``?:`` chain on the suite's string. The suite is
+chosen with ``if ... else`` instead.
+
+11.3 Cases counted twice
+------------------------
+
+The first tally counted each check rather than each case, and one case name was used by two
+cases, so a miss could hide behind a pass of the same name. Every case now has a name of its
+own, the script fails on a repeated name, and the tally counts cases.
+
+11.4 Model test bench compiled into the logic bench
+---------------------------------------------------
+
+The first compile took every file under ``model/``, so the model's own test bench became a
+second top level. The logic bench leaves out files ending in ``_tb.sv`` and names its top.
+
+11.5 Routed netlist not read by OpenSTA
+---------------------------------------
+
+Reading the flow's routed Verilog in OpenROAD stopped with error ORD-2010. The timing script
+reads the routed database ``6_final.odb`` and its parasitics instead.
