@@ -433,11 +433,13 @@ does not run such a block at time zero, so the figures stayed at zero until the 
 changed, and a search that kept code 32 read a conductance of zero. Each model sets a
 ``loaded`` flag at the end of its parameter block and lists it in its sensitivity.
 
-10.3 Bank runs out of memory over the codes
--------------------------------------------
+10.3 Results removed with the run's plot
+----------------------------------------
 
-The bank's DC runs over the six bits kept every plot, and ngspice's memory grew with each
-operating point. The bench now destroys the plot after reading its currents.
+The bank's deck frees each operating point's plot with ``destroy`` before the next code. Its
+first version made its result vectors after the first run, inside that plot, so ``destroy``
+removed them with it. The results are now made in the constants plot before the first run,
+starting at -1, which no bank can read, so a run that sets none is seen.
 
 10.4 Start-up file replaced
 ---------------------------
