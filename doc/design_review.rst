@@ -58,7 +58,8 @@ The findings of the first reading are listed below.
      - The cutoff drifts by about -0.05 %/K after tuning as the die warms.
      - medium
      - retune input; the datasheet states the drift.
-     - retune cases of the logic bench; the warm-up model run is not built yet (pending)
+     - retune cases of the logic bench, and ``make drift``, whose model run tuned at 27 C and
+       warmed to 105 C read -4.29 % (orchid_tune datasheet, section 6)
    * - DR6
      - Fitting the tone with a DC gain of exactly -1 reads gain errors as cutoff errors.
      - medium
@@ -121,8 +122,9 @@ The cases of the second reading are listed below.
    * - R4
      - The model bench cannot see a model that tunes to the wrong code.
      - medium
-     - A project row compares the model's code with the tune bench's code at each corner.
-     - not built yet: the model is pending
+     - The model bench tunes the whole macro on transistors at the same corner and compares
+       the model's final code with the transistors' code.
+     - row ``model_code_match`` (every corner, at most one code) beside ``model_cutoff``
    * - R5
      - A retune level held until ready returns can deadlock or repeat the tuning.
      - medium
