@@ -20,12 +20,14 @@ cutoff,fast sample 1,-2.9,%,schematic
 compare_offset,"tt, 3sigma of 30 samples",-1.28,mV,schematic
 compare_offset,"tt, 3sigma of 30 samples",1.13,mV,schematic
 track_in_use,tt use=1,0.44,%,schematic
+model_code_match,slow,1,,schematic
 """
 
 ROWS = [{"name": "function", "about": "Cutoff error", "min": -3.0, "max": 3.0, "unit": "%"},
         {"name": "compare_offset", "about": "Offset", "min": -1.5, "max": 1.5, "unit": "mV"},
         {"name": "track_in_use", "about": "Tracking", "max": 0.6, "unit": "%"},
-        {"name": "model_cutoff", "about": "Model", "min": -1.0, "max": 1.0, "unit": "%"}]
+        {"name": "model_cutoff", "about": "Model", "min": -1.0, "max": 1.0, "unit": "%"},
+        {"name": "model_code_match", "figure": "model.code_diff", "about": "Model code", "max": 1}]
 
 
 def write(tmp_path, text):
@@ -52,6 +54,8 @@ def test_table_columns(tmp_path):
     assert lines["Tracking"][6] == "0.44 (tt use=1)"
     assert lines["Model"][7] == "not measured"
     assert lines["Offset"][7] == "transistors"
+    assert lines["Model code"][3:6] == ("", "1", "")
+    assert lines["Model code"][7] == "model against transistors"
 
 
 def test_missing_corner_fails(tmp_path):

@@ -100,6 +100,8 @@ def table_lines(rows, values):
             figures = " to ".join(f"{value:.4g}" for value, _, _ in entries)
             other.append(f"{figures} ({where})")
         source = ", ".join(SOURCES.get(netlist, netlist) for netlist in netlists)
+        if source and row.get("figure", "").startswith("model."):
+            source = f"model against {source}"
         lines.append((row.get("about", row["name"]), limit_text(row), row.get("unit", ""),
                       *cells, "; ".join(other), source or "not measured"))
     return lines

@@ -432,6 +432,7 @@ def write_sweep_plot(path, rows):
     codes.set_ylabel("cutoff (MHz)")
     codes.legend(fontsize=7)
     codes.grid(alpha=0.3)
+    figure.suptitle("real-number model at tt, block parameters from the same run (make sweep)", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
