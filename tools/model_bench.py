@@ -11,6 +11,7 @@ import sys
 from collections import Counter
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import post_run  # noqa: E402
 import tune_fit  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -443,20 +444,16 @@ def main(argv=None):
     parser.add_argument("--drift", action="store_true")
     parser.add_argument("--sweep", nargs=2, metavar=("TABLE", "PLOT"))
     options = parser.parse_args(argv)
-    try:
-        header, netlist, folder, vdda, temp = corner_environment()
-        if options.drift:
-            lines = drift(header, netlist, folder, vdda)
-        elif options.sweep:
-            lines = sweep(header, netlist, folder, vdda, temp, *options.sweep)
-        else:
-            lines = compare(header, netlist, folder, vdda, temp)
-    except BenchError as error:
-        print(f"model_bench: {error}", file=sys.stderr)
-        return 1
-    for name, text in lines:
-        print(f"{name} = {text}")
-    return 0
+    return post_run.report("model_bench", lambda: run(options), BenchError)
+
+
+def run(options):
+    header, netlist, folder, vdda, temp = corner_environment()
+    if options.drift:
+        return drift(header, netlist, folder, vdda)
+    if options.sweep:
+        return sweep(header, netlist, folder, vdda, temp, *options.sweep)
+    return compare(header, netlist, folder, vdda, temp)
 
 
 if __name__ == "__main__":

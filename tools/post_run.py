@@ -13,8 +13,13 @@ def main(name, measure, error_type, argv=None):
     if not folder:
         print(f"{name}: no run folder (argument or SIGNOFF_DIR)", file=sys.stderr)
         return 2
+    return report(name, lambda: measure(folder), error_type)
+
+
+def report(name, produce, error_type):
+    """Print produce()'s (figure, text) pairs as 'figure = text'. Returns 1 when it raises."""
     try:
-        figures = measure(folder)
+        figures = produce()
     except error_type as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
