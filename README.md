@@ -124,8 +124,9 @@ code 29, t_ready_us 12.00, fc_error_pct -0.13
 ```
 
 `make sim BENCH=thd CORNER=slow` runs one bench at one corner, `make track-corners` the
-in-use tracking at slow and fast, and `make crossings` the crossing cases of
-`doc/crossings.rst`. The in-use tracking, which CI runs at tt only, read 0.56 % peak to peak
+in-use tracking at slow and fast, `make crossings` the crossing cases of
+`doc/crossings.rst`, `make drift` the model's warm-up drift and `make sweep` the model over
+the RC range into `doc/model_sweep.rst`. The in-use tracking, which CI runs at tt only, read 0.56 % peak to peak
 at slow and 0.36 % at fast against 0.6 % in `make track-corners` on commit 5794009.
 
 The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, netgen, KLayout,
@@ -168,8 +169,8 @@ trunks at the left edge, labelled in the top cell.
 | model/ | real-number SystemVerilog model of the bank, replica, comparator and biquad around tune_ctrl |
 | flow/ | the stock OpenROAD flow's configuration and constraints for tune_ctrl |
 | benches/ | ngspice testbenches, one per bench of the sign-off configurations, and the logic testbench |
-| tools/ | gm/ID tables, the bank generator, the layout script, the core netlist, the cutoff fit, the track figures, the crossings report, the logic and flow benches, and the datasheet curves |
+| tools/ | gm/ID tables, the bank generator, the layout script, the core netlist, the cutoff fit, the track figures, the crossings report, the logic, flow and model benches, and the datasheet curves |
 | tests/ | unit tests of the measurements, test decks (cases/) and planted faults (faults/) |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | crossings/ | the crossing cases, run outside CI |
-| doc/ | design review, design failures, crossings and the layout picture |
+| doc/ | datasheet and its curves, design review, design failures, crossings, the model's RC sweep and the layout picture |
