@@ -449,6 +449,16 @@ settings that signoff's start-up file holds, and the kit's transistor models sto
 Pclm parameter error. The bench now runs with the start-up folder that signoff sets and
 fails if it is not set.
 
+10.5 Logic dead under a folder with capitals
+--------------------------------------------
+
+On a clean clone under a temporary folder whose name had capitals, the model bench's tuning
+on transistors never raised ready, and ngspice warned of "mismatched XSPICE/co-simulator
+input counts: 5/0". ngspice lowers the case of a model's string parameters, so the d_cosim
+image named by its full path was not found and tune_ctrl stayed dead. The bench now links
+the image into its run folder under a lower-case name and gives ngspice that name. The
+failed measure of ready stopped the run, so no figure was printed.
+
 11. Logic bench and flow
 ========================
 

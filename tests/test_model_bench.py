@@ -203,3 +203,13 @@ def test_transistor_run_without_waveforms_fails(tmp_path):
     with pytest.raises(model_bench.BenchError):
         model_bench.run_transistors(str(tmp_path / "nothing.spice"), str(tmp_path / "nothing.spice"),
                                     str(tmp_path))
+
+
+def test_cosim_image_linked_in_lower_case(tmp_path):
+    folder = tmp_path / "Run"
+    folder.mkdir()
+    text = '.model tune_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/Tune.vvp"]\n'
+    linked = model_bench.link_cosim(text, str(folder))
+    assert linked == '.model tune_ctrl d_cosim simulation="ivlng" sim_args=["./tune.vvp"]\n'
+    assert os.readlink(folder / "tune.vvp") == os.path.join(model_bench.ROOT, "build/rtl/Tune.vvp")
+    assert model_bench.link_cosim(".model other d_cosim\n", str(folder)) == ".model other d_cosim\n"

@@ -27,6 +27,7 @@ SWEEP_SCALES = [round(0.70 + 0.01 * k, 2) for k in range(71)]
 ADC_BRIDGE_DELAY = 1.0e-9
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+COSIM_IMAGE = re.compile(r'sim_args=\["\$ROOT/([^"]+)"\]')
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
 
 
@@ -99,7 +100,7 @@ def capacitor_counts(path):
 def run_spice(body_path, header, netlist, folder, name):
     """One ngspice run of a project deck behind the corner's header and cells."""
     os.makedirs(folder, exist_ok=True)
-    text = inline(body_path).replace("$ROOT", ROOT)
+    text = link_cosim(inline(body_path), folder).replace("$ROOT", ROOT)
     deck = f"* {name} at the corner of {os.path.basename(folder)}\n" \
            f".include {header}\n.include {netlist}\n{text}"
     if not os.environ.get("SPICE_USERINIT_DIR"):
@@ -115,6 +116,22 @@ def run_spice(body_path, header, netlist, folder, name):
     if result.returncode != 0 or errors:
         raise BenchError(f"{name}: ngspice failed ({errors[0] if errors else 'exit ' + str(result.returncode)})")
     return log
+
+
+def link_cosim(text, folder):
+    """Deck text with each d_cosim image linked into folder by a lower-case name.
+
+    ngspice lowers the case of a model's string parameters, so an image under a
+    folder whose path has capitals is not found and the logic stays dead."""
+    def link(match):
+        target = os.path.join(ROOT, match.group(1))
+        name = os.path.basename(target).lower()
+        path = os.path.join(folder, name)
+        if os.path.lexists(path):
+            os.remove(path)
+        os.symlink(target, path)
+        return f'sim_args=["./{name}"]'
+    return COSIM_IMAGE.sub(link, text)
 
 
 def header_at(header, temp, folder):
