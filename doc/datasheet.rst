@@ -1,0 +1,286 @@
+=====================
+orchid_tune datasheet
+=====================
+
+1. Description
+==============
+
+orchid_tune is a fully differential second-order lowpass filter for the front end of a
+telemetry ADC, built as a hard macro on SKY130. It is an active-RC multiple-feedback biquad
+with a 1 MHz Butterworth cutoff, held within 3 % by a switched-resistor tuning loop that runs
+at every wake-up. The supply range is 1.62 V to 1.98 V and the temperature range -40 C to
+105 C.
+
+Each filter resistor (4.7 kohm at the design centre) is a fixed res_high_po resistor in
+parallel with a 6-bit binary bank, and the capacitors are 1 pF MIM units (C2 16 pF per side,
+Cx 36 pF between the two halves). A seventh bank of the same design charges a replica
+capacitor of 148 units from the analog supply after a discharge switch releases it. A
+comparator with its threshold at half supply flags whether the replica crossed it before
+four reference periods ended, and the successive-approximation register tune_ctrl sets the
+common code of all seven banks in seven periods of 1 us.
+
+::
+
+                 +--------------------- rbank_core (drawn) -----------------------+
+    inp/inn ---> | R1p R2p R3p R1n R2n R3n  (6 filter banks)      Rrep (replica)   |
+                 +------|---------|-------------------------------------|---------+
+                        |         |                                     |
+                 +------v---------v-----+                    +----------v-----------+
+                 | lpf: opamp_fd + CMFB |--> outp/outn       | replica: Crep, Mdis, |
+                 | C2 x2, Cx            |                    | vdd/2 divider        |
+                 +----------^-----------+                    +----------|-----------+
+                            | iop                                       | vrep, vhalf
+                 +----------+-----------+                    +----------v-----------+
+    pd -------+->| bias (constant gm,   |--> icmp ---------->| comparator           |
+              |  | start-up, bias_ok)   |                    |                      |
+              |  +----------|-----------+                    +----------|-----------+
+              |             | bias_ok                                   | comp
+              |  +----------v-------------------------------------------v-----------+
+    clk_ref --+->| tune_ctrl: sync, settle, 7-period SAR, discharge, retune, ready  |--> ready
+    retune ----->+-------------------------------------------------------|-----------+
+                                         code[5:0] and complements ----> all 7 banks
+
+2. Ports
+========
+
+The macro has the following ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdda, vssa
+     - supply
+     - Analog supply, 1.62 V to 1.98 V
+   * - vddd, vssd
+     - supply
+     - Logic supply, same range, kept apart from the analog supply
+   * - inp, inn
+     - in
+     - Differential input, common mode vdda/2
+   * - outp, outn
+     - out
+     - Differential output, common mode vdda/2, 1.2 Vpp differential full scale, load
+       200 ohm and 2 pF per side
+   * - clk_ref
+     - in
+     - 8 MHz reference clock
+   * - pd
+     - in
+     - Power-down, active high, asynchronous
+   * - retune
+     - in
+     - Each rising edge starts one tuning without a power-down
+   * - ready
+     - out
+     - High once tuning has finished, low in power-down
+   * - code[5:0]
+     - out
+     - Tuning code
+
+3. Operation
+============
+
+3.1 Wake-up
+-----------
+
+When pd falls, the bias block starts and raises bias_ok once its current is established and
+both supplies are above about 1.48 V. tune_ctrl is held in reset while pd is high or
+bias_ok is low, so a supply that ramps with pd held low still gives one tuning, and no
+decision is taken on a dead comparator. The op-amp's outputs reach their common mode within
+0.34 us of pd falling at every corner.
+
+3.2 Tuning sequence
+-------------------
+
+After its reset is released, tune_ctrl enables the comparator and the vhalf divider and waits
+32 reference periods (4 us) for them to settle. The search then runs seven SAR periods of
+eight reference periods each. In each period the replica is discharged for four periods and
+charges for four, and the comparator's output is sampled 500 ns after the release. An output
+of 1 means that the replica crossed early, so its RC product is too small and the bit under
+test is cleared. The search ends on the largest code whose RC product is at or above the
+threshold. The last decision and ready are set one reference period after the last sample,
+and the comparator, the divider and the replica are then switched off. Wake-up to ready
+takes about 12 us.
+
+3.3 Retune
+----------
+
+The cutoff drifts after tuning as the die warms (section 6). Each synchronised rising edge of
+retune starts exactly one tuning without a power-down. ready falls at the edge, the code is
+held through the 4 us settle wait, and the filter's banks then follow the search for 7 us,
+so the output is valid again when ready rises with the new code. A retune level held high
+past ready gives one tuning only.
+
+3.4 Power-down
+--------------
+
+pd forces the enable, discharge and ready lines low at once, with or without a clock. Every
+divider is opened and no bias node floats. The analog blocks then draw less than 1 uA at the
+fast corner (table of section 4).
+
+4. Electrical characteristics
+=============================
+
+The table below gives every row of the specification and the project's own rows, each with
+its limit and its figure at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast
+(ff, 1.98 V, 105 C, low R and C). Rows taken at other conditions (a supply order, a stalled
+supply, 1.45 V, mismatch samples) show their figures under Other conditions. The source
+"transistors" means ngspice runs of the macro on the drawn and extracted rbank_core with the
+other blocks as schematics, "transistors, core alone" the bank bench on the extracted core,
+and "model against transistors" the real-number model, fitted to block runs at the corner,
+against the macro's tuning on transistors in the same run. Every figure comes from the CI run
+of commit 31edce0 (``.ci/run`` on a clean clone with an empty HOME).
+
+.. include:: datasheet_figures.rst
+
+The tuned cutoff error at each corner, nominal and with five mismatch samples, is shown
+below (CI run of commit 31edce0).
+
+.. image:: cutoff_error.png
+
+The filter's magnitude response at codes 0, 32 and 63 at tt is shown below, from the track
+bench of the same run. The code moves the cutoff from about 0.75 MHz to 1.3 MHz at the
+corner's own capacitors.
+
+.. image:: response.png
+
+The wake-up sequence at tt is shown below, from the tune bench of the same run: pd falls at
+2 us, the replica ramps seven times after the settle wait, the code converges, and ready
+rises.
+
+.. image:: wakeup.png
+
+5. Crossings
+============
+
+The corners of section 4 were crossed once outside CI at slow and hot, fast and hot at low
+supply, fast and cold at high supply, both passive extremes against the transistors, and
+the two supplies apart (orchid_tune crossings, run by ``make crossings`` on commit
+5794009). Every block worked at every case, and every row held except those below. The
+comparator's delay shift read 1.55 ns against 1.5 ns at the high passive extreme, on the
+compare bench's fixed code 7, whose ramp there crosses at 835 ns instead of near 490 ns. The
+tuning itself samples the comparator 500 ns after the release, so the shift is not the
+figure that sets the cutoff there. The cutoff stayed within 0.71 % wherever the
+RC product lies inside the code's range. The two passive extremes need RC products of 1.34
+and 0.73, beyond the range of a 6-bit code with 1.2 % steps (1.756), so the code saturates
+and the cutoff misses by -6.64 % (res and cap high, ff, 1.98 V, 105 C) and +5.72 % (res and
+cap low, ss, 1.62 V, -40 C). Active power reads 3.19 mW and 3.24 mW at the cases with vdda
+at 1.98 V, against a limit of 3 mW that the specification gives at typical only.
+
+6. Drift and retune interval
+============================
+
+The cutoff falls as the die warms after tuning, because the bank's and the fixed resistors'
+conductance falls with temperature while the kit's MIM model carries no temperature
+coefficient. The real-number model was tuned at -40 C and at 27 C and then warmed to 105 C
+without a retune, with each block's parameters and temperature coefficients taken from block
+runs at both temperatures (``make drift``, tt and 1.8 V, on commit eadcdcb). The table below
+gives the result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tuned at
+     - Code
+     - Tuned cutoff (MHz)
+     - At 105 C (MHz)
+     - Drift (%)
+     - Drift (%/K)
+     - Bank conductance (ppm/K)
+   * - -40 C
+     - 25
+     - 0.9887
+     - 0.9206
+     - -6.88
+     - -0.0475
+     - -479
+   * - 27 C
+     - 29
+     - 0.9957
+     - 0.9530
+     - -4.29
+     - -0.0550
+     - -554
+
+Cooling after tuning raises the cutoff at about the same rate. With the largest tuned error
+of section 4 below 0.5 % and a drift of up to 0.055 %/K, a change of 40 K leaves the cutoff
+within 2.7 % of 1 MHz. A system that reads the die temperature should therefore pulse
+retune whenever the temperature has moved by 40 K since the last tuning. A retune takes
+about 11 us (section 3.3).
+
+7. Tuning range
+===============
+
+The model was tuned over RC products from 0.70 to 1.40 of the typical one in steps of 0.01,
+with the replica's and the filter's RC products scaled together and every other parameter
+taken from block runs at tt (``make sweep`` on commit db5fccd, table in
+``doc/model_sweep.rst``). The figure below shows the tuned cutoff error on the left and the
+cutoff at every code for three RC products on the right.
+
+.. image:: model_sweep.png
+
+The code stays inside its range (1 to 62) for RC products from 0.77 to 1.28, where the worst
+tuned error is -1.60 % (0.77, code 1). The cutoff stays within 3 % from 0.73 to 1.32, which
+holds the specification's range of ±25 %. Beyond it the code saturates at 0 or 63 and the
+error grows by about 0.75 % for each 0.01 of RC product, reaching +6.96 % at 0.70 and
+-8.18 % at 1.40.
+
+8. Layout
+=========
+
+rbank_core is drawn by one gdstk script (tools/layout_rbank.py, ``make layout``) and
+extracted with Magic. It holds the six filter banks and the replica bank in five rows of
+res_high_po units (0.35 um by 16.28 um), interleaved in a common-centroid order so that a
+linear gradient in x and in y cancels between each filter bank and the replica bank, with
+dummy units and a substrate tie at each row end. The core measures 333 um by 196 um and
+passes KLayout's and Magic's DRC, LVS with netgen, and the bank bench on its extraction at
+every corner (``signoff run signoff/rbank_core.toml``). The other blocks are not drawn.
+
+.. image:: rbank_core_layout.png
+
+9. Open items
+=============
+
+The items below stand open in the pending list of the sign-off configuration.
+
+The items below stand open in the pending list of the sign-off configuration. Each was
+either run three times without meeting its limit or, for the crossings, shown by analysis
+to lie beyond the 6-bit code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Best figure
+     - Limit
+     - Reason
+   * - Tracking of replica and filter over all 64 codes at the corner's own capacitors
+       (``track_spread``)
+     - 1.53 % peak to peak at tt
+     - 0.6 %
+     - The cutoff runs from 0.75 to 1.3 MHz over the codes, where fixed time and
+       capacitance terms do not cancel. The in-use figure, with the capacitors scaled to
+       1 MHz at each code, is met (section 4), and what lowers the nominal figure raises
+       the in-use one.
+   * - Folded-cascode comparator (design review, case L2)
+     - vhalf kick 1.03 mV, offset -1.62 to +1.70 mV (3 sigma)
+     - 1.0 mV and ±1.5 mV
+     - Three folded-cascode input stages on the bias block's current missed the kick and
+       offset rows. The macro keeps three resistor-loaded stages, which meet every
+       comparator row.
+   * - Crossing passives_high (ff, 1.98 V, 105 C, res and cap high)
+     - cutoff -6.64 % at code 63, 3.19 mW
+     - ±3 %, 3 mW at typical
+     - The RC product of 1.34 lies beyond the code's range (design review, case L10).
+   * - Crossing passives_low (ss, 1.62 V, -40 C, res and cap low)
+     - cutoff +5.72 % at code 0
+     - ±3 %
+     - The RC product of 0.73 lies beyond the code's range.
+   * - Crossing analog_high (tt, vdda 1.98 V, vddd 1.62 V)
+     - 3.24 mW
+     - 3 mW at typical
+     - Active power grows with vdda. The specification gives the power limit at typical
+       only, and the crossing's other rows hold.

@@ -37,16 +37,18 @@ seven periods of 1 us.
 
 The tables below are the specification tables that `.ci/run` (`make check`) wrote to
 `build/signoff/orchid_tune/spec/table.md` and `build/signoff/rbank_core/spec/table.md` on a
-clean clone of commit de01f11 with an empty HOME; the whole run took 14 minutes on 8 cores.
+clean clone of commit 31edce0 with an empty HOME; the whole run took 28 minutes on 8 cores.
 Every analog figure comes from transistor-level ngspice runs at the corners tt (1.8 V, 27 C),
 slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C), with five
 mismatch samples at each corner for the cutoff. The benches of the macro simulate the drawn
 and extracted rbank_core with the other blocks as schematics (see below), which the table
-calls "on the schematic". The logic rows come from the logic bench in Icarus and the stock
-OpenROAD flow. The model bench is not merged yet, so its row reads "not measured".
-rbank_core passed DRC, LVS and extraction in the same run (`SIGNOFF PASS rbank_core`). Rows
-that are not met stand in `signoff/pending` with their reasons, so the macro's
-configuration ends with `SIGNOFF OPEN`.
+calls "on the schematic". The model rows compare the real-number model, fitted to block runs
+at the corner, with the macro's own tuning on the same netlists in the same run. The logic
+rows come from the logic bench in Icarus and the stock OpenROAD flow. rbank_core passed DRC,
+LVS and extraction in the same run (`SIGNOFF PASS rbank_core`). Rows that are not met stand
+in `signoff/pending` with their reasons, so the macro's configuration ends with
+`SIGNOFF OPEN`. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same
+figures with the operation, the drift and the open items.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -65,7 +67,7 @@ configuration ends with `SIGNOFF OPEN`.
 | Bias start-up from a dead state, within the wake-up time | at most 20 | 0.80655 | us | slow | 0.35428 | 0.80655 | met on the schematic |
 | Bank conductance span, at least 1.25/0.75 (RC product +-25%) | at least 1.6667 | 1.7133 |  | slow | 1.7133 | 1.7149 | met |
 | Largest step of the bank in RC product | at most 1.2 | 1.1348 | % | fast | 1.1332 | 1.1348 | met |
-| Model cutoff against transistors at the same corner and code | at least -1, at most 1 |  | % |  |  |  | not measured |
+| Model cutoff against transistors at the same corner and code | at least -1, at most 1 | -0.3208 | % | slow | -0.3208 | -0.2857 | met on the schematic |
 | Self-checking bench of the tuning logic, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routed logic, router violations | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -83,6 +85,7 @@ configuration ends with `SIGNOFF OPEN`.
 | Change of vhalf from the discharge release to the crossing, after the 4 us settle (DR9) | at most 1 | 0.2614 | mV | fast | 0.1071 | 0.2614 | met on the schematic |
 | Change of vhalf over a charge phase with both supplies at 1.45 V | at most 1 | 0.0666 | mV | slow vdd=1.45 vddd=1.45 | 0.0666 | 0.0666 | met on the schematic |
 | Op-amp output common mode within 50 mV of vdda/2 after pd falls (L1) | at most 3 | 0.33764 | us | slow | 0.10368 | 0.33764 | met on the schematic |
+| Model's final code against the transistors' code (R4) | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 The drawn core on its own:
 
