@@ -162,9 +162,9 @@ the two supplies apart (orchid_tune crossings, run by ``make crossings`` on comm
 5794009). Every block worked at every case, and every row held except those below. The
 comparator's delay shift read 1.55 ns against 1.5 ns at the high passive extreme, on the
 compare bench's fixed code 7, whose ramp there crosses at 835 ns instead of near 490 ns. The
-tuning itself samples the comparator 500 ns after the release, so the shift is not the
-figure that sets the cutoff there. The cutoff stayed within 0.71 % wherever the
-RC product lies inside the code's range. The two passive extremes need RC products of 1.34
+tuning at that case ends on code 63, because even the fastest ramp crosses after the sample,
+so the cutoff there is set by the end of the code's range, not by the delay. The cutoff stayed within 0.71 %
+wherever the RC product lies inside the code's range. The two passive extremes need RC products of 1.34
 and 0.73, beyond the range of a 6-bit code with 1.2 % steps (1.756), so the code saturates
 and the cutoff misses by -6.64 % (res and cap high, ff, 1.98 V, 105 C) and +5.72 % (res and
 cap low, ss, 1.62 V, -40 C). Active power reads 3.19 mW and 3.24 mW at the cases with vdda
