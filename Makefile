@@ -164,9 +164,11 @@ flow:
 # Tuned at -40 C and 27 C, then warmed to 105 C without a retune (tt, 1.8 V)
 drift: preflight fringe
 	signoff sim signoff/model_runs.toml model_drift --corner tt --samples 0 -j 1 \
-	  --out build/drift | tee build/drift.log
+	  --out build/drift > build/drift.log 2>&1 || { cat build/drift.log; exit 1; }
+	@cat build/drift.log
 
 # Tuned cutoff over RC products of 0.70 to 1.40 (tt), into doc/model_sweep.*
 sweep: preflight fringe $(VENV)/ready
 	signoff sim signoff/model_runs.toml model_sweep --corner tt --samples 0 -j 1 \
-	  --out build/sweep | tee build/sweep.log
+	  --out build/sweep > build/sweep.log 2>&1 || { cat build/sweep.log; exit 1; }
+	@cat build/sweep.log
