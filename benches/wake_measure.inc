@@ -28,7 +28,7 @@ if t_ready gt 0
 
   * power while tuning and after ready, the larger counts
   let power = -(v(vdda) * i(vdda) + v(vddd) * i(vddd))
-  let t_sar = t_ready - 7e-6
+  let t_sar = t_ready - 4.375e-6
   meas tran p_tuning avg power from=$&t_sar to=$&t_ready
   meas tran p_ready avg power from=$&t_base_from to=$&t_base_to
   let power_mw = 1e3 * p_tuning

@@ -53,32 +53,29 @@ module tune_ctrl (
     // --------------------------------------------------------------------
     localparam logic [1:0] SETTLE = 2'd0;
     localparam logic [1:0] SEARCH = 2'd1;
-    localparam logic [1:0] FINISH = 2'd2;
     localparam logic [1:0] DONE   = 2'd3;
 
-    localparam logic [5:0] MID_CODE      = 6'b100000;
-    localparam logic [5:0] SETTLE_LAST   = 6'd31;
-    localparam logic [2:0] PERIOD_LAST   = 3'd6;
-    localparam logic [2:0] DISCHARGE_END = 3'd3;
+    localparam logic [5:0] MID_CODE    = 6'b100000;
+    localparam logic [5:0] SETTLE_LAST = 6'd31;
+    localparam logic [2:0] PERIOD_LAST = 3'd6;
+    localparam logic [2:0] CHARGE_LAST = 3'd4;
 
     // One counter serves both waits. In the search its upper bits are the
     // SAR period and its lower bits the reference period within it.
     logic [1:0] state;
     logic [5:0] count;
-    logic       comp_sample;
 
     wire [2:0] period = count[5:3];
     wire [2:0] phase  = count[2:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state       <= SETTLE;
-            count       <= '0;
-            code        <= MID_CODE;
-            comp_sample <= 1'b0;
-            dis         <= 1'b0;
-            en          <= 1'b0;
-            ready       <= 1'b0;
+            state <= SETTLE;
+            count <= '0;
+            code  <= MID_CODE;
+            dis   <= 1'b0;
+            en    <= 1'b0;
+            ready <= 1'b0;
         end else begin
             case (state)
 
@@ -94,37 +91,33 @@ module tune_ctrl (
                     end
                 end
 
-                // 8 periods each: 4 of discharge, 4 of charge
+                // 5 periods each: 1 of discharge, 4 of charge
                 SEARCH: begin
-                    count <= count + 6'd1;
+                    if (phase == CHARGE_LAST) begin
+                        count <= {period + 3'd1, 3'd0};
 
-                    // previous decision, one period after its sample
-                    if (phase == 3'd0 && period >= 3'd2)
-                        code[3'd7 - period] <= ~comp_sample;
+                        // The decision goes straight into the code at the
+                        // sample edge, 500 ns after the release. comp has
+                        // settled by then except at a tie, and the discharge
+                        // period that follows gives the bit time to resolve
+                        // before the next charge.
+                        if (period != 3'd0)
+                            code[3'd6 - period] <= ~comp;
 
-                    if (phase == DISCHARGE_END)
-                        dis <= 1'b0;
-
-                    // The sample edge ends the fourth charge period, exactly
-                    // 500 ns after the edge that released dis.
-                    if (phase == 3'd7) begin
-                        comp_sample <= comp;
                         if (period == PERIOD_LAST) begin
-                            state <= FINISH;
+                            en    <= 1'b0;
+                            ready <= 1'b1;
+                            state <= DONE;
                         end else begin
                             dis <= 1'b1;
                             if (period != 3'd0)
                                 code[3'd5 - period] <= 1'b1;
                         end
+                    end else begin
+                        count <= count + 6'd1;
+                        if (phase == 3'd0)
+                            dis <= 1'b0;
                     end
-                end
-
-                // last decision, then comparator, divider and replica off
-                FINISH: begin
-                    code[0] <= ~comp_sample;
-                    en      <= 1'b0;
-                    ready   <= 1'b1;
-                    state   <= DONE;
                 end
 
                 // hold the code until a retune edge
