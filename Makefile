@@ -94,8 +94,12 @@ sim: preflight fringe
 
 # In-use tracking at the slow and fast corners, recorded in the design review
 track-corners: preflight fringe
-	signoff sim $(CONFIG) track --corner slow --at use=1 | tee build/track-slow.log
-	signoff sim $(CONFIG) track --corner fast --at use=1 | tee build/track-fast.log
+	signoff sim $(CONFIG) track --corner slow --at use=1 > build/track-slow.log 2>&1 || \
+	  { cat build/track-slow.log; exit 1; }
+	@cat build/track-slow.log
+	signoff sim $(CONFIG) track --corner fast --at use=1 > build/track-fast.log 2>&1 || \
+	  { cat build/track-fast.log; exit 1; }
+	@cat build/track-fast.log
 
 # Each block's shortest bench and the tune bench at the crossings of the
 # specification's ranges, once, outside CI
@@ -105,7 +109,9 @@ CROSSING_CASES   := slow_hot,fast_hot_low,fast_cold_high,passives_high,passives_
 crossings: preflight fringe
 	mkdir -p build/crossings
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CASES) \
-	  --samples 0 -j 6 --out build/crossings/run | tee build/crossings/run.log
+	  --samples 0 -j 6 --out build/crossings/run > build/crossings/run.log 2>&1 || \
+	  { cat build/crossings/run.log; exit 1; }
+	@cat build/crossings/run.log
 	$(PYTHON) tools/crossings.py crossings/crossings.toml build/crossings/run \
 	  build/crossings/run.log doc/crossings.rst
 
