@@ -106,14 +106,17 @@ track-corners: preflight fringe
 CROSSING_BENCHES := bank loop compare startup standby opamp_start tune
 CROSSING_CASES   := slow_hot,fast_hot_low,fast_cold_high,passives_high,passives_low,analog_high,logic_high
 
+# A missed row fails the target, but only after the table is written, since
+# the table records the cases that miss.
 crossings: preflight fringe
 	mkdir -p build/crossings
+	status=0; \
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CASES) \
-	  --samples 0 -j 6 --out build/crossings/run > build/crossings/run.log 2>&1 || \
-	  { cat build/crossings/run.log; exit 1; }
-	@cat build/crossings/run.log
+	  --samples 0 -j 6 --out build/crossings/run > build/crossings/run.log 2>&1 || status=1; \
+	cat build/crossings/run.log; \
 	$(PYTHON) tools/crossings.py crossings/crossings.toml build/crossings/run \
-	  build/crossings/run.log doc/crossings.rst
+	  build/crossings/run.log doc/crossings.rst || exit 1; \
+	exit $$status
 
 # Datasheet curves and its figure table, from the last signoff run of the
 # macro (make check); RUN_NAME names that run in the captions
