@@ -40,11 +40,25 @@ xcln  ln    0     sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 .control
 noise v(outp,outn) vsig dec 50 10 1meg
 setplot noise2
+set vn_uvrms = -1
 if length(onoise_total) = 1
   let vn_uvrms = 1e6*onoise_total
-  echo "vn_uvrms = $&vn_uvrms"
+  set vn_uvrms = "$&vn_uvrms"
+end
+
+* The noise counts only with a passband gain within 5 % of one, since a weak
+* or dead op-amp reads low noise.
+ac lin 1 1k 1k
+let gain_pass = mag(v(outp) - v(outn))
+echo "gain_pass = $&gain_pass"
+if $vn_uvrms < 0
+  echo "vn_uvrms failed: no noise result"
 else
-  echo "vn_uvrms: no noise result"
+  if abs(gain_pass - 1) > 0.05
+    echo "vn_uvrms failed: passband gain $&gain_pass, not one within 5 %"
+  else
+    echo "vn_uvrms = $vn_uvrms"
+  end
 end
 .endc
 .end

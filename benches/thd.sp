@@ -84,11 +84,22 @@ if length(thd12) = 1
 else
   echo "thd_code63_dbc: no Fourier result"
 end
+
+* The distortion counts only at 1.2 Vpp differential (0.6 V peak) within 5 %
+* at both codes, since a weak or dead op-amp reads low distortion.
 if length(thd11) = 1 and length(thd12) = 1
   let thd_dbc = max(thd_code0_dbc, thd_code63_dbc)
-  echo "thd_dbc = $&thd_dbc"
+  let vout_code0_vpp = 2 * vout_code0_v
+  let vout_code63_vpp = 2 * vout_code63_v
+  echo "vout_code0_vpp = $&vout_code0_vpp"
+  echo "vout_code63_vpp = $&vout_code63_vpp"
+  if abs(vout_code0_vpp/1.2 - 1) > 0.05 or abs(vout_code63_vpp/1.2 - 1) > 0.05
+    echo "thd_dbc failed: output of $&vout_code0_vpp and $&vout_code63_vpp Vpp, not 1.2 Vpp within 5 %"
+  else
+    echo "thd_dbc = $&thd_dbc"
+  end
 else
-  echo "thd_dbc: no Fourier result"
+  echo "thd_dbc failed: no Fourier result"
 end
 .endc
 .end
