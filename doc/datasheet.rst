@@ -233,11 +233,21 @@ error grows by about 0.75 % for each 0.01 of RC product, reaching +6.96 % at 0.7
 
 rbank_core is drawn by one gdstk script (tools/layout_rbank.py, ``make layout``) and
 extracted with Magic. It holds the six filter banks and the replica bank in five rows of
-res_high_po units (0.35 um by 16.28 um), interleaved in a common-centroid order so that a
-linear gradient in x and in y cancels between each filter bank and the replica bank, with
-dummy units and a substrate tie at each row end. The core measures 333 um by 196 um and
-passes KLayout's and Magic's DRC, LVS with netgen, and the bank bench on its extraction at
-every corner (``signoff run signoff/rbank_core.toml``). The other blocks are not drawn.
+res_high_po units (0.35 um by 16.28 um). The rows are mirror-symmetric rather than
+interleaved. In the left half of a row each section placed there has one run of every bank,
+in the order x1p x1n x2p xrep x2n x3p x3n from the row end, with up to 16 units in a run,
+and the right half holds the same runs mirrored. Each section's centroid therefore lies on
+the common axis and every bank has the same units in each row, so a linear gradient in x
+and in y cancels between each filter bank and the replica bank. Section 5 is the exception.
+It holds one unit per bank, and its seven units sit side by side in the middle of the top
+row, the replica's on the axis and the others up to three unit pitches (2.1 um) off it. Each
+row ends in two dummy units and a substrate tie.
+
+The core measures 333.4 um by 196.0 um, or 65,347 um2. This is the bounding box of the
+rbank_core cell in build/gds/rbank_core.gds as gdstk reads it, which the script also draws
+on the boundary layer. The core passes KLayout's and Magic's DRC, LVS with netgen, and the
+bank bench on its extraction at every corner (``signoff run signoff/rbank_core.toml``). The
+other blocks are not drawn, so the area of the macro is not known yet.
 
 .. image:: rbank_core_layout.png
 

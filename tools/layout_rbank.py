@@ -48,10 +48,10 @@ SD          = 0.29                       # source or drain between gates
 PORTS = ("inp inn xp xn vgp vgn outp outn vrep c0 c1 c2 c3 c4 c5 "
          "cb0 cb1 cb2 cb3 cb4 cb5 vdd vss").split()
 
-# Banks from the outside of a half row to its middle. The two halves of each
-# filter resistor sit next to each other, so their straps are about as long.
-# The replica sits in the middle, so its one-unit section 5 takes the centre
-# slot of the array.
+# Banks from the end of a left half row to the axis, mirrored in the right
+# half. The two halves of each filter resistor sit next to each other, so
+# their straps are about as long. The replica is the fourth of seven, so its
+# one-unit section 5 takes the centre slot of the top row.
 BANKS = bank.FILTER_BANKS[:3] + [bank.REPLICA_BANK] + bank.FILTER_BANKS[3:]
 
 cell = gdstk.Cell("rbank_core")
@@ -94,11 +94,16 @@ def via1(x, y):
 # ------------------------------------------------------------------------
 # floorplan: which units each row holds
 # ------------------------------------------------------------------------
-# A row holds a run of every bank for each of its segments in the left half
-# and the mirrored runs in the right half, so every bank has the same units
-# in every row and its centroid sits on the common axis. A run is a chain of
-# units joined top and bottom in turn; its two ends become pins. One fixed
-# string of an odd count is split across the halves like a section.
+# The rows are mirror-symmetric, not interleaved. For each of its segments a
+# row holds one run of every bank in the left half (x1p x1n x2p xrep x2n x3p
+# x3n from the row end, up to 16 units a run) and the same runs mirrored in
+# the right half, so each section's centroid lies on the common axis, every
+# bank has the same units in every row, and a linear gradient in x and in y
+# cancels between the banks. Section 5 holds one unit per bank, so its seven
+# units sit side by side in the middle of the top row, the replica's on the
+# axis and the others up to three pitches off it. A run is a chain of units
+# joined top and bottom in turn; its two ends become pins. One fixed string
+# of an odd count is split across the halves like a section.
 def segments_of_rows():
     half = bank.FIXED_STRINGS // 2
     assert bank.FIXED_UNITS % 2 == 0 and bank.section_units(5) == 1

@@ -153,13 +153,17 @@ spice/, with junction areas and the top level's estimated wire loads between blo
 
 ## Layout
 
-The core holds the six filter banks and the replica bank in five rows of res_high_po units
-(0.35 um by 16.28 um). Each row holds the same units of a section for every bank, in the
-order x1p x1n x2p xrep x2n x3p x3n from the row end inward and mirrored in the other half,
-so a linear gradient in x and in y cancels between each filter bank and the replica bank.
-Each row ends in two dummy units and a substrate tie, and each section's switch (an lvt
-nfet under a pfet, with aligned fingers) sits at the end of its row. Ports run up met1
-trunks at the left edge, labelled in the top cell.
+The core holds the six filter banks and the replica bank in five mirror-symmetric rows of
+res_high_po units (0.35 um by 16.28 um), 333.4 um by 196.0 um (65,347 um2, the cell's
+bounding box in the GDS). Each row holds the same units of a section for every bank, in
+runs of up to 16 units in the order x1p x1n x2p xrep x2n x3p x3n from the row end inward,
+and the same runs mirrored in the other half. Each section's centroid lies on the common
+axis, so a linear gradient in x and in y cancels between each filter bank and the replica
+bank. The exception is section 5, one unit per bank, whose seven units sit side by side in
+the middle of the top row, up to three pitches off the axis. Each row ends in two dummy
+units and a substrate tie, and each section's switch (an lvt nfet under a pfet, with
+aligned fingers) sits at the end of its row. Ports run up met1 trunks at the left edge,
+labelled in the top cell.
 
 ![rbank_core](doc/rbank_core_layout.png)
 
