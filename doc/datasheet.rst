@@ -254,8 +254,6 @@ other blocks are not drawn, so the area of the macro is not known yet.
 9. Open items
 =============
 
-The items below stand open in the pending list of the sign-off configuration.
-
 The items below stand open in the pending list of the sign-off configuration. Each was
 either run three times without meeting its limit or, for the crossings, shown by analysis
 to lie beyond the 6-bit code.
