@@ -151,3 +151,72 @@ def test_suffixed_numbers_are_read():
     assert fringe.spice_number("3meg") == pytest.approx(3e6)
     with pytest.raises(fringe.FringeError):
         fringe.spice_number("1.2x")
+
+
+# Four fingers of one dummy cell on vrep as Magic writes them, the first holding the
+# whole net's diffusion (here 60 um2) on its source.
+DUMMY = """X1 vrep cb4 vrep vss sky130_fd_pr__nfet_01v8_lvt ad=1.015 pd=7.29 as=60 ps=400 w=7 l=0.35
+X2 vrep cb4 vrep vss sky130_fd_pr__nfet_01v8_lvt ad=1.015 pd=7.29 as=0 ps=0 w=7 l=0.35
+X3 vrep cb4 vrep vss sky130_fd_pr__nfet_01v8_lvt ad=2.03 pd=14.58 as=0 ps=0 w=7 l=0.35
+X4 vrep cb4 vrep vss sky130_fd_pr__nfet_01v8_lvt ad=1.015 pd=7.29 as=0 ps=0 w=7 l=0.35
+X5 vrep c4 s4 vss sky130_fd_pr__nfet_01v8_lvt ad=2.03 pd=14.58 as=1.015 ps=7.29 w=7 l=0.35
+"""
+
+
+def junction_values(line):
+    return {key: float(value) for key, value in
+            (field.split("=") for field in line.split()[6:]) if key in ("ad", "as", "pd", "ps")}
+
+
+def test_dummy_takes_its_drawn_strips_once():
+    lines = fringe.merge_fingers(DUMMY.splitlines())
+    dummy = junction_values(lines[0])
+    # five strips of 0.29 x 7 um: two drains, three sources
+    assert dummy["ad"] == pytest.approx(4.06)
+    assert dummy["as"] == pytest.approx(6.09)
+    assert dummy["pd"] == pytest.approx(29.16)
+    assert dummy["ps"] == pytest.approx(43.74)
+    assert "nf=4" in lines[0] and "w=28" in lines[0]
+    # a switch beside it keeps Magic's own figures
+    assert junction_values(lines[1]) == pytest.approx({"ad": 2.03, "as": 1.015, "pd": 14.58, "ps": 7.29})
+
+
+def test_dummy_answer_does_not_follow_the_finger_order():
+    fingers = DUMMY.splitlines()[:4]
+    forward = fringe.merge_fingers(fingers)[0]
+    backward = fringe.merge_fingers(list(reversed(fingers)))[0]
+    assert junction_values(forward) == junction_values(backward)
+    assert junction_values(backward)["as"] == pytest.approx(6.09)
+
+
+def test_switch_answer_does_not_follow_the_terminal_order():
+    switch = DUMMY.splitlines()[4]
+    turned = "X5 s4 c4 vrep vss sky130_fd_pr__nfet_01v8_lvt ad=1.015 pd=7.29 as=2.03 ps=14.58 w=7 l=0.35"
+    first = fringe.merge_fingers([switch, turned])[0].split()
+    second = fringe.merge_fingers([turned, switch])[0].split()
+    area = {first[1]: junction_values(" ".join(first))["ad"],
+            first[3]: junction_values(" ".join(first))["as"]}
+    assert area == {"vrep": pytest.approx(4.06), "s4": pytest.approx(2.03)}
+    assert {second[1]: junction_values(" ".join(second))["ad"],
+            second[3]: junction_values(" ".join(second))["as"]} == area
+
+
+def test_dummy_of_unequal_fingers_fails():
+    fingers = DUMMY.splitlines()[:4]
+    fingers[2] = fingers[2].replace("w=7", "w=3.5")
+    with pytest.raises(fringe.FringeError):
+        fringe.merge_fingers(fingers)
+
+
+def test_dummy_drain_that_is_not_a_strip_fails():
+    fingers = DUMMY.splitlines()[:4]
+    fingers[1] = fingers[1].replace("ad=1.015", "ad=1.4")
+    with pytest.raises(fringe.FringeError):
+        fringe.merge_fingers(fingers)
+
+
+def test_garbled_dummy_area_fails():
+    fingers = DUMMY.splitlines()[:4]
+    fingers[3] = fingers[3].replace("ad=1.015", "ad=1.0x5")
+    with pytest.raises(fringe.FringeError):
+        fringe.merge_fingers(fingers)

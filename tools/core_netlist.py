@@ -16,6 +16,11 @@ as the schematic holds, which slows every bench by as much. Fingers in parallel 
 gate, body, model and length, and the same two diffusion nets in either order) become one
 device with their widths and junctions summed and nf set to their count, as LVS merges them.
 
+A device whose drain and source share a net (the dummy channels on vrep) takes its junctions
+from the drawn cell instead, nf + 1 strips of diffusion, each counted once. Magic puts the
+whole net's diffusion on one source of such a device, which would count every junction on the
+net a second time.
+
     python3 tools/core_netlist.py NETLIST OUT CONFIG [CONFIG ...]
 
 writes OUT, a path with {corner} in it, for every corner named in the configurations.
@@ -25,6 +30,7 @@ import re
 import sys
 
 import configs
+import gen_rbank
 
 MODEL = "sky130_fd_pr__res_high_po"
 
@@ -173,14 +179,33 @@ def merge_fingers(lines):
             area[finger_source] += spice_number(values["as"])
             perimeter[finger_drain] += spice_number(values["pd"])
             perimeter[finger_source] += spice_number(values["ps"])
-        if drain == source:
-            area[drain] /= 2
-            perimeter[drain] /= 2
         _, gate, body, model, length = item
+        if drain == source:
+            junction = drawn_junctions(fingers, width, count)
+        else:
+            junction = (area[drain], area[source], perimeter[drain], perimeter[source])
         merged.append(f"{name} {drain} {gate} {source} {body} {model} w={width:.6g} l={length} "
-                      f"nf={count} ad={area[drain]:.6g} as={area[source]:.6g} "
-                      f"pd={perimeter[drain]:.6g} ps={perimeter[source]:.6g}")
+                      f"nf={count} ad={junction[0]:.6g} as={junction[1]:.6g} "
+                      f"pd={junction[2]:.6g} ps={junction[3]:.6g}")
     return merged
+
+
+def drawn_junctions(fingers, width, count):
+    """ad, as, pd, ps of the drawn cell of fingers whose drain and source share a net.
+
+    Each finger's drain area from Magic must be a whole or a half strip of the drawn cell,
+    so that a change of the drawing fails here instead of passing unnoticed.
+    """
+    finger_width = width / count
+    strip = gen_rbank.junctions(finger_width, 1)[0]
+    for name, _, _, values in fingers:
+        if abs(spice_number(values["w"]) - finger_width) > 1e-6 * finger_width:
+            raise FringeError(f"{name}: finger of {values['w']} um among fingers of {finger_width:g} um")
+        drain_area = spice_number(values["ad"])
+        if not any(abs(drain_area - share) < 1e-3 * strip for share in (strip, strip / 2)):
+            raise FringeError(f"{name}: drain area {drain_area:g} um2 is neither a strip of "
+                              f"{strip:g} um2 nor half of one")
+    return gen_rbank.junctions(width, count)
 
 
 def add_fringe(text, farad_per_metre):
