@@ -57,4 +57,12 @@ if t_ready gt 0
 else
   echo "ready never rose"
 end
+
+* rises of ready over the whole run, one for each complete tuning
+let above = v(ready) gt half
+let last = length(above) - 1
+let before_last = last - 1
+let step = above[1,$&last] - above[0,$&before_last]
+let ready_rises = mean(step gt 0) * last
+echo "ready_rises = $&ready_rises"
 .endc
