@@ -493,3 +493,160 @@ second top level. The logic bench leaves out files ending in ``_tb.sv`` and name
 
 Reading the flow's routed Verilog in OpenROAD stopped with error ORD-2010. The timing script
 reads the routed database ``6_final.odb`` and its parasitics instead.
+
+14. Bench repairs
+=================
+
+The runs below are ``signoff sim`` runs at one corner on the nominal sample, in the form
+``signoff sim signoff/orchid_tune.toml BENCH --corner CORNER --samples 0 -j 1 --out RUN``.
+Runs on a broken copy of a deck used a configuration outside the project that includes
+``signoff/orchid_tune.toml`` and adds the copy as a bench of its own.
+
+14.1 Failed runs passed through tee
+-----------------------------------
+
+``make track-corners`` and ``make crossings`` piped signoff through ``tee``, so a failed run
+left the target with exit status 0. With a ``signoff`` first on PATH that exits 1,
+``make track-corners`` ended with status 0 before the change and 2 after it. The targets now
+write the log, print it and stop on a failed run, as ``make tune`` does. ``signoff sim``
+exits 1 on a missed row as well as on a failed run (seen with a row of 10 uV on the noise
+bench), and three crossing cases miss rows by design of the specification's ranges (see
+``signoff/pending``). ``make crossings`` therefore writes its table first and then fails with
+the run, and it will fail until those rows are met. The crossing runs themselves were not
+repeated.
+
+14.2 Phase margin read at code 32 only
+--------------------------------------
+
+The loop bench measured both loops at code 32, where the filter loop is not at its worst.
+The bench now sets the open loop's code bits from the control section, reads both loops at
+codes 0, 32 and 63, prints each code's crossing and margin, and reports the smallest margin
+of each loop as ``pm_dm_deg`` and ``pm_cm_deg``. A code without a unity-gain crossing fails
+that figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Filter loop, codes 0 / 32 / 63
+     - Common-mode loop, codes 0 / 32 / 63
+   * - loop, tt
+     - 69.08 / 66.36 / 64.30 deg
+     - 67.04 / 64.22 / 61.87 deg
+   * - loop, fast
+     - 66.36 / 63.38 / 61.26 deg
+     - 67.43 / 64.24 / 61.69 deg
+
+The rows now read 64.30 and 61.87 deg at tt, 61.26 and 61.69 deg at fast, against 55 and
+50 deg. The previous deck, run at tt from a copy, gave 66.36 and 64.22 deg, the same as the
+new deck's code-32 figures. The slow corner was not run.
+
+The first run of the new deck failed its ``alter`` lines ("no assignment found"), because
+the supply level that they read came from a node that was not saved, so every code ran at
+code 32. The deck now saves ``vdd``.
+
+14.3 THD and noise without a check of their own level
+-----------------------------------------------------
+
+Neither bench checked the signal it measured, so a weak or dead op-amp would have read low
+distortion and low noise. The THD bench now prints the output swing at both codes and fails
+``thd_dbc`` unless both are 1.2 Vpp differential within 5 %. The noise bench measures the
+passband gain at 1 kHz after the noise run and fails ``vn_uvrms`` unless it is within 5 % of
+one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figures
+   * - thd, tt
+     - 1.177 and 1.162 Vpp at codes 0 and 63, -88.97 dBc
+   * - thd, fast
+     - 1.175 and 1.159 Vpp, -92.83 dBc
+   * - noise, tt
+     - passband gain 0.974, 41.26 uV
+   * - copy of thd with 0.25 V instead of 0.3 V on each input, tt
+     - 0.981 and 0.968 Vpp, ``thd_dbc failed``, row not measured, exit status 1
+   * - copy of noise with an AC magnitude of 0.9 on the input, tt
+     - passband gain 0.876, ``vn_uvrms failed``, row not measured, exit status 1
+
+14.4 Junctions of the replica dummies counted twice
+---------------------------------------------------
+
+Magic writes the whole diffusion of vrep of one type on one terminal of a device whose
+drain and source both lie on vrep: as = 116.7 um2 and ps = 839.8 um on one finger of the
+bit-5 nfet dummy, and 29.18 um2 and 236.0 um on one finger of the bit-4 pfet dummy. Its other
+dummy fingers carry their drain strips only. tools/core_netlist.py summed the fingers and
+halved the sum, which gave the bit-5 nfet dummy 125.9 um2 (18.3 um2 drawn) and the other
+dummies half of their strips. The replica switches' own terminals on vrep were counted per
+device as well, so the node held their diffusion twice.
+
+A device with drain and source on one net now takes its junctions from its drawn cell,
+nf + 1 strips of 0.29 um by w/nf (tools/gen_rbank.py), each counted once. The script checks
+that each of Magic's dummy fingers carries a whole or a half strip of that size, and fails
+otherwise.
+
+The hand count takes from tools/layout_rbank.py the strips that touch vrep: the source
+strips of each replica switch cell (nf/2 + 1 of its nf + 1 strips, or one for a single
+finger) and every strip of each dummy cell. The capacitance is that of the vrep devices alone in ngspice with the kit's
+tt models, AC at 1 MHz, code 0 (every replica switch off), and the other nets held at DC,
+taken once with the netlist's junctions and once with all of them at zero. The difference is
+the junction capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vrep
+     - nfet diffusion
+     - pfet diffusion
+     - Junction capacitance at vrep = 0 / 0.45 / 0.9 V
+   * - before
+     - 212.6 um2, 1529 um
+     - 53.2 um2, 430 um
+     - 329.5 / 286.3 / 263.7 fF
+   * - after
+     - 116.7 um2, 839.8 um
+     - 29.18 um2, 236.0 um
+     - 165.4 / 141.3 / 128.5 fF
+   * - hand count
+     - 116.7 um2, 839.8 um
+     - 29.18 um2, 236.1 um
+     - 165.4 / 141.3 / 128.5 fF
+
+Magic's whole-net figure equals the hand count, so the extra capacitance was the double count
+alone, 0.135 to 0.164 pF on the replica node of about 152 pF. The tune bench at tt, run before
+and after the change, gave code 29 and a tuned cutoff error of -0.1285 % both times, with
+ready 9.25 us after the wake-up. The replica's crossing of vhalf came 0.46 ns earlier in
+each SAR period after the change, about 0.1 % of its 480 ns, which is well inside one code
+step of about 1.2 %. Crep, trimmed against the larger node, was not trimmed again in this
+change.
+
+14.5 Core layout described as interleaved
+-----------------------------------------
+
+The layout script, the datasheet and the README called the core interleaved with the replica
+at the row centre. What is drawn is five mirror-symmetric rows, in which each row holds runs
+of up to 16 units of every bank in the order x1p x1n x2p xrep x2n x3p x3n and the same runs
+mirrored, while the seven one-unit sections of bit 5 sit side by side in the middle of the
+top row. The text now says so. After the change to the script's comments, ``make layout``
+wrote a GDS equal record for record to the previous one except for the dates that gdstk
+writes, with the same 45,902 polygons and 23 labels in rbank_core. The core's bounding box
+is 333.37 um by 196.02 um (65,347 um2).
+
+14.6 pd raised in the middle of the search
+------------------------------------------
+
+No row held a pd pulse during the search. The tune bench takes ``pulse = 1`` to raise pd for
+1 us in the third SAR period and counts the wake-up from its fall, and the rows
+``pd_pulse_cutoff`` and ``pd_pulse_ready`` hold its cutoff within 3 % and exactly one rise
+of ready, counted over the whole run from the saved waveform. With tune_ctrl's SAR period of
+five reference periods (625 ns), the code lines of the tune bench's wake record at tt change
+at 8.128 us (bit 5 decided) and 8.753 us, so the third period runs from 8.13 to 8.75 us and
+the pulse starts at 8.44 us, in its charge phase. The measurement starts at 24 us instead of
+19 us in this case.
+
+In the run at tt with ``--at pulse=1`` the code returned to 32 within 3 ns of the pulse, the
+search ran again after pd fell at 9.44 us, and ready rose once, at 18.63 us (9.19 us after
+the pulse), on code 29 with a cutoff error of -0.1286 %. The nominal case of the same deck
+gave -0.1285 % and 9.25 us, as before the change. A copy of the deck with the pulse at 12 us,
+after ready, counted two rises and missed the row (exit status 1).
