@@ -82,9 +82,9 @@ doc/rbank_core_layout.png: $(GDS)
 # benches
 # ------------------------------------------------------------------------
 # The whole macro wakes, tunes and filters at one corner, nominal sample
-# (CORNER=slow or fast for the others).
+# (CORNER=slow or fast for the others), without the case of a pd pulse.
 tune: preflight fringe
-	signoff sim $(CONFIG) tune --corner $(CORNER) --samples 0 > build/tune.log 2>&1 || \
+	signoff sim $(CONFIG) tune --corner $(CORNER) --at pulse=0 --samples 0 > build/tune.log 2>&1 || \
 	  { cat build/tune.log; exit 1; }
 	@$(PYTHON) tools/tune_summary.py build/tune.log
 
