@@ -17,7 +17,7 @@ Cx 36 pF between the two halves). A seventh bank of the same design charges a re
 capacitor of 148 units from the analog supply after a discharge switch releases it. A
 comparator with its threshold at half supply flags whether the replica crossed it before
 four reference periods ended, and the successive-approximation register tune_ctrl sets the
-common code of all seven banks in seven periods of 1 us.
+common code of all seven banks in seven periods of 625 ns.
 
 ::
 
@@ -97,20 +97,26 @@ decision is taken on a dead comparator. The op-amp's outputs reach their common 
 
 After its reset is released, tune_ctrl enables the comparator and the vhalf divider and waits
 32 reference periods (4 us) for them to settle. The search then runs seven SAR periods of
-eight reference periods each. In each period the replica is discharged for four periods and
-charges for four, and the comparator's output is sampled 500 ns after the release. An output
-of 1 means that the replica crossed early, so its RC product is too small and the bit under
-test is cleared. The search ends on the largest code whose RC product is at or above the
-threshold. The last decision and ready are set one reference period after the last sample,
-and the comparator, the divider and the replica are then switched off. Wake-up to ready
-takes about 12 us.
+five reference periods each. In each period the replica is discharged for one reference
+period and charges for four, and the comparator's output is sampled 500 ns after the release.
+An output of 1 means that the replica crossed early, so its RC product is too small and the
+bit under test is cleared. The decision is written into the code at the sample edge, and the
+next bit under test is set at the same edge, so the banks settle on the new code while the
+replica is discharged. The first period only exercises the replica and comparator, and the
+other six decide the six bits. The search ends on the largest code whose RC product is at or
+above the threshold. ready is set at the last sample, and the comparator, the divider and the
+replica are then switched off. Wake-up to ready takes about 9.3 us at tt.
+
+The 148 pF replica discharges through its switch in a few nanoseconds, so one reference
+period of discharge is ample. A longer discharge only lets the replica bank draw vdda/R
+through the closed switch.
 
 3.3 Retune
 ----------
 
 The cutoff drifts after tuning as the die warms (section 6). Each synchronised rising edge of
 retune starts exactly one tuning without a power-down. ready falls at the edge, the code is
-held through the 4 us settle wait, and the filter's banks then follow the search for 7 us,
+held through the 4 us settle wait, and the filter's banks then follow the search for 4.4 us,
 so the output is valid again when ready rises with the new code. A retune level held high
 past ready gives one tuning only.
 

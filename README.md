@@ -10,7 +10,7 @@ parallel with a 6-bit binary bank, and the capacitors are 1 pF MIM units (C2 16 
 A replica bank charges a replica capacitor of 148 units from the supply, a resistor-loaded
 comparator flags whether it crossed half supply before four reference periods ended, and a
 successive-approximation register (tune_ctrl) sets the common code of all seven banks in
-seven periods of 1 us.
+seven periods of 625 ns (one reference period of discharge and four of charge each).
 
 ```
               +------------------------- rbank_core (drawn) ---------------------------+
