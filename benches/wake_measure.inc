@@ -36,6 +36,8 @@ if t_ready gt 0
     let power_mw = 1e3 * p_ready
   end
   echo "power_mw = $&power_mw"
+  let p_tuning_mw = 1e3 * p_tuning
+  echo "power_tuning_mw = $&p_tuning_mw"
   let p_ready_mw = 1e3 * p_ready
   echo "power_ready_mw = $&p_ready_mw"
 
