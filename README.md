@@ -145,10 +145,12 @@ tune_ctrl through d_cosim once and stops with a message where that does not work
 rbank_core is drawn (`make layout`, tools/layout_rbank.py) and signed off on its own by
 `signoff/rbank_core.toml`: KLayout's and Magic's DRC, LVS with netgen, and the bank bench on
 Magic's extraction. Every bench of the macro simulates Magic's extraction of the core
-(capacitance only) with two additions from tools/core_netlist.py: the kit's perimeter
+(capacitance only) with three changes from tools/core_netlist.py: the kit's perimeter
 capacitance of res_high_po, which neither the kit's simulation model nor Magic's
-extraction carries, at each corner's res/cap setting, and the switch fingers merged into one
-device each, as LVS merges them. The other blocks are simulated as their schematics under
+extraction carries, is added at each corner's res/cap setting; the switch fingers are merged
+into one device each, as LVS merges them; and the dummy channels on vrep, whose drain and
+source share that net, take their junction areas from their drawn strips, each counted once,
+where Magic gives one finger the whole net's area. The other blocks are simulated as their schematics under
 spice/, with junction areas and the top level's estimated wire loads between blocks.
 
 ## Layout
