@@ -11,6 +11,7 @@ module logic_tb;
     localparam real PERIOD_NS        = 125.0;
     localparam real WINDOW_NS        = 500.0;
     localparam real DISCHARGE_NS     = 125.0;
+    localparam real FIRST_DISCHARGE_NS = 500.0;
     localparam real READY_MAX_NS     = 20000.0;
     localparam real CUTOFF_HZ        = 1.0e6;
     localparam real CUTOFF_TOLERANCE = 0.03;
@@ -120,7 +121,8 @@ module logic_tb;
     always @(posedge clk) begin
         if (searching && en === 1'b1 && dis === 1'b0) begin
             charge_edges = charge_edges + 1;
-            if (charge_edges == 1 && charge_start - discharge_start != DISCHARGE_NS) begin
+            if (charge_edges == 1 &&
+                charge_start - discharge_start != (window == 0 ? FIRST_DISCHARGE_NS : DISCHARGE_NS)) begin
                 sar_errors = sar_errors + 1;
                 $display("NOTE discharge of %0.1f ns in window %0d", charge_start - discharge_start, window);
             end

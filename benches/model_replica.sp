@@ -10,8 +10,8 @@
 .option reltol=1e-4
 .param t_pd      = 0.2u
 .param t_enable  = 2u
-.param t_dis     = {t_enable + 32*125n}
-.param t_release = {t_dis + 125n}
+.param t_dis     = {t_enable + 29*125n}
+.param t_release = {t_dis + 4*125n}
 .param t_end     = {t_release + 1.5u}
 .param t_tri     = {t_enable + 1u}
 .param t_tri_end = {t_tri + 2u}

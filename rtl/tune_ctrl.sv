@@ -55,10 +55,11 @@ module tune_ctrl (
     localparam logic [1:0] SEARCH = 2'd1;
     localparam logic [1:0] DONE   = 2'd3;
 
-    localparam logic [5:0] MID_CODE    = 6'b100000;
-    localparam logic [5:0] SETTLE_LAST = 6'd31;
-    localparam logic [2:0] PERIOD_LAST = 3'd6;
-    localparam logic [2:0] CHARGE_LAST = 3'd4;
+    localparam logic [5:0] MID_CODE        = 6'b100000;
+    localparam logic [5:0] SETTLE_LAST     = 6'd31;
+    localparam logic [5:0] FIRST_DISCHARGE = 6'd28;
+    localparam logic [2:0] PERIOD_LAST     = 3'd6;
+    localparam logic [2:0] CHARGE_LAST     = 3'd4;
 
     // One counter serves both waits. In the search its upper bits are the
     // SAR period and its lower bits the reference period within it.
@@ -80,9 +81,17 @@ module tune_ctrl (
             case (state)
 
                 // comparator and divider settle for 32 periods
+                // The replica charges to vdda while the search waits, and
+                // its first discharge steers the comparator's whole tail
+                // onto the device on vhalf, whose gate charge dips vhalf by
+                // several mV. That discharge therefore starts four periods
+                // before the search, so vhalf has recovered by the first
+                // release. Every later discharge starts from near vhalf.
                 SETTLE: begin
                     en <= 1'b1;
                     if (en) count <= count + 6'd1;
+                    if (en && count == FIRST_DISCHARGE)
+                        dis <= 1'b1;
                     if (en && count == SETTLE_LAST) begin
                         state <= SEARCH;
                         count <= '0;
