@@ -9,15 +9,20 @@
 * timing as in the macro
 * ------------------------------------------------------------------------
 * en rises, the divider and comparator settle for 32 reference periods,
-* then the replica is discharged for 4 periods and released.
-.param t_pd      = 0.2u
-.param t_enable  = 2u
-.param t_dis     = {t_enable + 32*125n}
-.param t_release = {t_dis + 4*125n}
-.param t_end     = {t_release + 1u}
+* then the replica is discharged for one period and released. The next
+* discharge starts at the sample edge, 500 ns after the release, and the
+* comparator must read 0 again when it ends.
+.param t_pd       = 0.2u
+.param t_enable   = 2u
+.param t_dis      = {t_enable + 32*125n}
+.param t_release  = {t_dis + 125n}
+.param t_dis2     = {t_release + 500n}
+.param t_release2 = {t_dis2 + 125n}
+.param t_end      = {t_release2 + 50n}
 .param t_tri     = {t_enable + 1u}
 .param t_tri_end = {t_tri + 2u}
 .csparam t_enable={t_enable} t_dis={t_dis} t_release={t_release} t_end={t_end}
+.csparam t_dis2={t_dis2} t_release2={t_release2}
 .csparam t_tri={t_tri} t_tri_end={t_tri_end} vlogic={vdd}
 
 * ------------------------------------------------------------------------
@@ -30,7 +35,8 @@ vss   vss   0  0
 
 vpd   pd_in  0  pwl(0 {vddd} {t_pd} {vddd} {t_pd + 0.2n} 0)
 ven   en_in  0  pwl(0 0 {t_enable} 0 {t_enable + 0.2n} {vddd})
-vdis  dis_in 0  pwl(0 0 {t_dis} 0 {t_dis + 0.2n} {vddd} {t_release} {vddd} {t_release + 0.2n} 0)
+vdis  dis_in 0  pwl(0 0 {t_dis} 0 {t_dis + 0.2n} {vddd} {t_release} {vddd} {t_release + 0.2n} 0
++                   {t_dis2} 0 {t_dis2 + 0.2n} {vddd} {t_release2} {vddd} {t_release2 + 0.2n} 0)
 * pd, en and dis reach the analog blocks through buffers on vdda, as in the
 * macro.
 xbpd  pd_in  vss vss vdd vdd pd  sky130_fd_sc_hd__buf_2
@@ -211,6 +217,48 @@ else
     echo "delay_ns failed: no crossing or no decision after the release"
     echo "kick_mv failed: no crossing after the release"
   end
+end
+
+* reset by the next discharge
+* After the crossing the second discharge must bring out back to 0 and
+* vhalf back to its value before the first discharge within one period.
+let tdis2 = -1
+let trel2 = -1
+let tfall2 = -1
+meas tran tdis2 when v(dis)=$&vlogic_half rise=1 from=$&t_release
+meas tran trel2 when v(dis)=$&vlogic_half fall=1 from=$&t_dis2
+meas tran tfall2 when v(out)=$&vtrip fall=1 from=$&t_release
+if tdis2 > t_release and trel2 > tdis2
+  let out_rel2 = -1
+  meas tran out_rel2 find v(out) at=$&trel2
+  if out_rel2 >= 0
+    let out_release_mv = out_rel2*1e3
+    echo "out_release_mv = $&out_release_mv"
+    if out_rel2 > vtrip
+      echo "out_release_mv out still high at the release"
+    end
+  else
+    echo "out_release_mv failed"
+  end
+  if tfall2 > tdis2 and tfall2 < trel2
+    let reset_ns = (tfall2 - tdis2)*1e9
+    echo "reset_ns = $&reset_ns"
+  else
+    echo "reset_ns failed: out did not fall within the discharge"
+  end
+  let vh_pre = -1
+  let vh_rel2 = -1
+  let t_e = t_dis - 1n
+  meas tran vh_pre find v(vhalf) at=$&t_e
+  meas tran vh_rel2 find v(vhalf) at=$&trel2
+  if vh_pre > 0 and vh_rel2 > 0
+    let vhalf_settle_mv = 1e3*(vh_rel2 - vh_pre)
+    echo "vhalf_settle_mv = $&vhalf_settle_mv"
+  else
+    echo "vhalf_settle_mv failed"
+  end
+else
+  echo "reset_ns failed: no second discharge"
 end
 
 * offset from the slow triangle, up and down trips averaged
