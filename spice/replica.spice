@@ -182,29 +182,21 @@ xrbot4   b1    bsw   vss sky130_fd_pr__res_high_po w=5.73 l=65
 xsw_bot bsw   en    vss   vss  sky130_fd_pr__nfet_01v8      w=200   l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 
 * decoupling, split between the rails so that vhalf follows vdd/2
-* MOS gates hold about 7.5 fF/um2 against 2 fF/um2 for MIM, so the gate
-* charge of the comparator moves vhalf a quarter as far. Each device sees
-* vdd/2 across its oxide and stays inverted down to 1.45 V at slow. The
-* upper half is a low-Vt channel under a gate at vdd.
-xdec_top1  vhalf vdd   vhalf vss  sky130_fd_pr__nfet_01v8_lvt  w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xdec_top2  vhalf vdd   vhalf vss  sky130_fd_pr__nfet_01v8_lvt  w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xdec_top3  vhalf vdd   vhalf vss  sky130_fd_pr__nfet_01v8_lvt  w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xdec_top4  vhalf vdd   vhalf vss  sky130_fd_pr__nfet_01v8_lvt  w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xdec_top5  vhalf vdd   vhalf vss  sky130_fd_pr__nfet_01v8_lvt  w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xdec_top6  vhalf vdd   vhalf vss  sky130_fd_pr__nfet_01v8_lvt  w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xdec_top7  vhalf vdd   vhalf vss  sky130_fd_pr__nfet_01v8_lvt  w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xdec_top8  vhalf vdd   vhalf vss  sky130_fd_pr__nfet_01v8_lvt  w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xdec_top9  vhalf vdd   vhalf vss  sky130_fd_pr__nfet_01v8_lvt  w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xdec_top10 vhalf vdd   vhalf vss  sky130_fd_pr__nfet_01v8_lvt  w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xdec_bot1  vss   vhalf vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xdec_bot2  vss   vhalf vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xdec_bot3  vss   vhalf vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xdec_bot4  vss   vhalf vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xdec_bot5  vss   vhalf vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xdec_bot6  vss   vhalf vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xdec_bot7  vss   vhalf vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xdec_bot8  vss   vhalf vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xdec_bot9  vss   vhalf vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xdec_bot10 vss   vhalf vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xdec_top1 vhalf vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_top2 vhalf vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_top3 vhalf vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_top4 vhalf vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_top5 vhalf vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_top6 vhalf vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_top7 vhalf vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_top8 vhalf vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_bot1 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_bot2 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_bot3 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_bot4 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_bot5 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_bot6 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_bot7 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdec_bot8 vhalf vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 .ends replica
