@@ -229,9 +229,9 @@ meas tran tdis2 when v(dis)=$&vlogic_half rise=1 from=$&t_release
 meas tran trel2 when v(dis)=$&vlogic_half fall=1 from=$&t_dis2
 meas tran tfall2 when v(out)=$&vtrip fall=1 from=$&t_release
 if tdis2 > t_release and trel2 > tdis2
-  let out_rel2 = -1
+  let out_rel2 = -10
   meas tran out_rel2 find v(out) at=$&trel2
-  if out_rel2 >= 0
+  if out_rel2 > -1
     let out_release_mv = out_rel2*1e3
     echo "out_release_mv = $&out_release_mv"
     if out_rel2 > vtrip
