@@ -8,16 +8,22 @@
 * ------------------------------------------------------------------------
 * timing as in the macro
 * ------------------------------------------------------------------------
-* en rises, the divider and comparator settle for 32 reference periods,
-* then the replica is discharged for 4 periods and released.
-.param t_pd      = 0.2u
-.param t_enable  = 2u
-.param t_dis     = {t_enable + 32*125n}
-.param t_release = {t_dis + 4*125n}
-.param t_end     = {t_release + 1u}
-.param t_tri     = {t_enable + 1u}
-.param t_tri_end = {t_tri + 2u}
+* en rises and the divider and comparator settle for 32 reference periods.
+* The replica, charged to vdd meanwhile, is discharged over the last four
+* of them and released. The next discharge starts at the sample edge, 500 ns
+* after the release, lasts one period, and is followed by a second charge
+* at the same code, as each later period of the search runs.
+.param t_pd       = 0.2u
+.param t_enable   = 2u
+.param t_dis      = {t_enable + 29*125n}
+.param t_release  = {t_dis + 4*125n}
+.param t_dis2     = {t_release + 500n}
+.param t_release2 = {t_dis2 + 125n}
+.param t_end      = {t_release2 + 1u}
+.param t_tri      = {t_enable + 1u}
+.param t_tri_end  = {t_tri + 2u}
 .csparam t_enable={t_enable} t_dis={t_dis} t_release={t_release} t_end={t_end}
+.csparam t_dis2={t_dis2} t_release2={t_release2}
 .csparam t_tri={t_tri} t_tri_end={t_tri_end} vlogic={vdd}
 
 * ------------------------------------------------------------------------
@@ -30,7 +36,8 @@ vss   vss   0  0
 
 vpd   pd_in  0  pwl(0 {vddd} {t_pd} {vddd} {t_pd + 0.2n} 0)
 ven   en_in  0  pwl(0 0 {t_enable} 0 {t_enable + 0.2n} {vddd})
-vdis  dis_in 0  pwl(0 0 {t_dis} 0 {t_dis + 0.2n} {vddd} {t_release} {vddd} {t_release + 0.2n} 0)
+vdis  dis_in 0  pwl(0 0 {t_dis} 0 {t_dis + 0.2n} {vddd} {t_release} {vddd} {t_release + 0.2n} 0
++                   {t_dis2} 0 {t_dis2 + 0.2n} {vddd} {t_release2} {vddd} {t_release2 + 0.2n} 0)
 * pd, en and dis reach the analog blocks through buffers on vdda, as in the
 * macro.
 xbpd  pd_in  vss vss vdd vdd pd  sky130_fd_sc_hd__buf_2
@@ -111,6 +118,7 @@ tran 1n $&t_end
 let vsup = vecmax(v(vdd))
 let vtrip = vsup/2
 let vdiff = v(tri) - v(ref)
+let kick_first_mv = -1
 
 * out while en is low
 let out_low = -1
@@ -200,17 +208,72 @@ else
     meas tran vh_rel find v(vhalf) at=$&trel
     meas tran vh_cross find v(vhalf) at=$&tcross
     if vh_rel > 0 and vh_cross > 0
-      let kick_mv = 1e3*abs(vh_cross - vh_rel)
+      let kick_first_mv = 1e3*abs(vh_cross - vh_rel)
       let vhalf_error_mv = 1e3*(vh_cross - vsup/2)
-      echo "kick_mv = $&kick_mv"
+      echo "kick_first_mv = $&kick_first_mv"
       echo "vhalf_error_mv = $&vhalf_error_mv"
     else
-      echo "kick_mv failed"
+      echo "kick_mv failed: no vhalf at the first release or crossing"
     end
   else
     echo "delay_ns failed: no crossing or no decision after the release"
     echo "kick_mv failed: no crossing after the release"
   end
+end
+
+* reset by the next discharge
+* After the crossing the second discharge must bring out back to 0 within
+* its one period, and vhalf must hold over the second charge as well.
+let tdis2 = -1
+let trel2 = -1
+let tfall2 = -1
+meas tran tdis2 when v(dis)=$&vlogic_half rise=1 from=$&t_release
+meas tran trel2 when v(dis)=$&vlogic_half fall=1 from=$&t_dis2
+meas tran tfall2 when v(out)=$&vtrip fall=1 from=$&t_release
+if tdis2 > t_release and trel2 > tdis2
+  let out_rel2 = -10
+  meas tran out_rel2 find v(out) at=$&trel2
+  if out_rel2 > -1
+    let out_release_mv = out_rel2*1e3
+    echo "out_release_mv = $&out_release_mv"
+    if out_rel2 > vtrip
+      echo "out_release_mv out still high at the release"
+    end
+  else
+    echo "out_release_mv failed"
+  end
+  if tfall2 > tdis2 and tfall2 < trel2
+    let reset_ns = (tfall2 - tdis2)*1e9
+    echo "reset_ns = $&reset_ns"
+  else
+    echo "reset_ns failed: out did not fall within the discharge"
+  end
+
+  * vhalf from the second release to the second crossing
+  let tcross2 = -1
+  let vh_rel2 = -1
+  let vh_cross2 = -1
+  meas tran tcross2 when v(vrep)=v(vhalf) rise=1 from=$&trel2
+  if tcross2 > trel2
+    meas tran vh_rel2 find v(vhalf) at=$&trel2
+    meas tran vh_cross2 find v(vhalf) at=$&tcross2
+  end
+  if tcross2 > trel2 and vh_rel2 > 0 and vh_cross2 > 0
+    let kick_next_mv = 1e3*abs(vh_cross2 - vh_rel2)
+    echo "kick_next_mv = $&kick_next_mv"
+    if kick_first_mv >= 0
+      let kick_mv = kick_first_mv
+      if kick_next_mv > kick_mv
+        let kick_mv = kick_next_mv
+      end
+      echo "kick_mv = $&kick_mv"
+    end
+  else
+    echo "kick_mv failed: no second crossing"
+  end
+else
+  echo "reset_ns failed: no second discharge"
+  echo "kick_mv failed: no second discharge"
 end
 
 * offset from the slow triangle, up and down trips averaged
