@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* startup.sp    bias start-up, supply ramps and bias_ok thresholds
+* startup.sp    bias start-up, supply ramps and bias_ok filter
 * ------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------
@@ -34,16 +34,18 @@ xlcmb icmpb icmpb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 clokb okb 0 20f
 
 * ------------------------------------------------------------------------
-* cases c and d: vdda or vddd swept down and up again
+* cases c and d: vddd at 1.62 V dips by 100 mV for 50 ns at 10 us, then
+* falls to 1.3 V at 20 us (c); vdda does the same (d)
 * ------------------------------------------------------------------------
-* 10 mV/us, so the monitor delay moves the reading by a few mV only.
-vsc   supc  0 pwl(0 0 2u {vdd} 10u {vdd} 60u 1.3 110u {vdd})
-vsd   supd  0 pwl(0 0 2u {vdd} 10u {vdd} 60u 1.3 110u {vdd})
+vsc   supc  0 pwl(0 0 2u 1.62 10u 1.62 10.01u 1.52 10.05u 1.52 10.06u 1.62
++                 20u 1.62 20.01u 1.3)
+vsd   supd  0 pwl(0 0 2u {vdd} 10u {vdd} 10.01u {vdd-0.1} 10.05u {vdd-0.1}
++                 10.06u {vdd} 20u {vdd} 20.01u 1.3)
 vsfix fix   0 pwl(0 0 2u {vdd})
 rpdc  0     pdic 1k
 xbufc pdic 0 0 fix fix pdc sky130_fd_sc_hd__buf_2
-xbc   pdc fix  iopc icmpc okc supc 0 bias
-xbd   pdc supd iopd icmpd okd fix  0 bias
+xbc   pdc supc iopc icmpc okc fix  0 bias
+xbd   pdc fix  iopd icmpd okd supd 0 bias
 xlopc iopc iopc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlcmc icmpc icmpc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlopd iopd iopd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -55,9 +57,9 @@ clokd okd 0 20f
 * measures
 * ------------------------------------------------------------------------
 .control
-save v(pda) v(oka) v(okb) v(okc) v(okd) v(supb) v(supc) v(supd)
+save v(pda) v(oka) v(okb) v(okc) v(okd) v(supb)
 + i(vdda) i(vddda) i(vmopa) i(vmcma)
-tran 5n 110u
+tran 5n 26u
 
 let half = vecmax(v(supb)) / 2
 
@@ -101,36 +103,35 @@ else
   echo "t_start_ramp_us failed: bias_ok never rose during the ramp"
 end
 
-* vdda thresholds
-let m_tcf = -1
-let m_tcr = -1
-meas tran m_tcf when v(okc)=$&half fall=1 td=10u
-meas tran m_tcr when v(okc)=$&half rise=1 td=60u
-if m_tcf > 0
-  meas tran vdda_fall_v find v(supc) at=$&m_tcf
+* dips of 100 mV for 50 ns, bias_ok held high
+* bias_ok of case d runs from the dipping vdda, so it is read against 0.65 V.
+let m_okc = -1
+let m_okd = -1
+let m_dipc = -1
+let m_dipd = -1
+meas tran m_okc find v(okc) at=9.9u
+meas tran m_okd find v(okd) at=9.9u
+meas tran m_dipc min v(okc) from=9.9u to=12u
+meas tran m_dipd min v(okd) from=9.9u to=12u
+if m_okc > half & m_okd > half & m_dipc > 0 & m_dipd > 0
+  let dip_ok_falls = (m_dipc lt half) + (m_dipd lt 0.65)
+  echo "dip_ok_falls = $&dip_ok_falls"
 else
-  echo "vdda_fall_v failed: bias_ok never fell"
-end
-if m_tcr > 0
-  meas tran vdda_rise_v find v(supc) at=$&m_tcr
-else
-  echo "vdda_rise_v failed: bias_ok never rose again"
+  echo "dip_ok_falls failed: bias_ok was not high before the dips"
 end
 
-* vddd thresholds
-let m_tdf = -1
-let m_tdr = -1
-meas tran m_tdf when v(okd)=$&half fall=1 td=10u
-meas tran m_tdr when v(okd)=$&half rise=1 td=60u
-if m_tdf > 0
-  meas tran vddd_fall_v find v(supd) at=$&m_tdf
+* supply lost at 20 us, bias_ok falls after the filter
+let m_lossc = -1
+let m_lossd = -1
+meas tran m_lossc when v(okc)=$&half fall=1 td=12u
+meas tran m_lossd when v(okd)=0.65 fall=1 td=12u
+if m_lossc > 20u & m_lossd > 20u
+  let t_loss_vddd_us = 1e6 * (m_lossc - 20.01u)
+  let t_loss_vdda_us = 1e6 * (m_lossd - 20.01u)
+  echo "t_loss_vddd_us = $&t_loss_vddd_us"
+  echo "t_loss_vdda_us = $&t_loss_vdda_us"
 else
-  echo "vddd_fall_v failed: bias_ok never fell"
-end
-if m_tdr > 0
-  meas tran vddd_rise_v find v(supd) at=$&m_tdr
-else
-  echo "vddd_rise_v failed: bias_ok never rose again"
+  echo "t_loss_us failed: bias_ok did not fall once, after the loss"
 end
 .endc
 

@@ -81,12 +81,17 @@ xlowp low   up    vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=
 xlown low   up    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------
-* supply reference, Vgs plus I R
+* supply reference and its check
 * ------------------------------------------------------------------------
-* Vgs falls and I R rises with temperature, so vref stays near 0.78 V.
-xrfp  vref  vbp   vdds  vdd   sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrfr  vref  rfd   vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xref  vref  vbn   pd    vdds  vdd   vss   bias_reference
+
+* A bandgap that has started but not settled reads every supply as good,
+* so the flag also waits for vref to pass a Vgs plus I R level of about
+* 0.78 V, which the core sets within nanoseconds.
+xrfp  vcru  vbp   vdds  vdd   sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrfr  vcru  rfd   vss   sky130_fd_pr__res_high_po w=0.35 l=50
 xrfn  rfd   rfd   vss   vss   sky130_fd_pr__nfet_01v8 w=3.5 l=2 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xchk  vref  vcru  rdead vbn   pd    vdds  vdd   vss   bias_compare
 
 * ------------------------------------------------------------------------
 * supply monitors
@@ -98,17 +103,22 @@ xmond vddd  vref  vbn   pd    pdb   dbad  vdds  vdd   vss   bias_monitor
 * bias_ok gate
 * ------------------------------------------------------------------------
 xg1   y1    dead  low   pd    vdd   vss   bias_nor3
-xg2   y2    abad  dbad  vdd   vss   bias_nor2
+xg2   y2    abad  dbad  rdead vdd   vss   bias_nor3
 xg3   okb   y1    y2    vdd   vss   bias_nand2
 
-* rising-edge filter, about 0.5 us
+* rising and falling filter
 * The core reaches full current within nanoseconds while the monitors
-* still read the collapsed vref as a good supply, so the flag waits.
-xdlp  dly   vbp   vdds  vdd   sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdln  dly   okb   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdlc  dly   vss   sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* still read a vref that has not settled, so the flag waits about 0.5 us
+* to rise. It waits about 1 us to fall, so that a dip of 100 mV for 50 ns
+* does not reset the tuning. pd clears it at once.
+xdlp  dlp   vbp   vdds  vdd   sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdlq  dly   okb   dlp   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdln  dly   okb   dls   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdls  dls   vbn   vss   vss   sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
+xdlr  dly   pd    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdlc  dly   vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xd1p  dlyb  dly   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xd1n  dlyb  dly   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1n  dlyb  dly   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xokp  bias_ok dlyb  vdd   vdd   sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xokn  bias_ok dlyb  vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -117,59 +127,126 @@ xokn  bias_ok dlyb  vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * ------------------------------------------------------------------------
 * supply monitor
 * ------------------------------------------------------------------------
-* bad is low while sup is above about 1.48 V rising, 1.45 V falling
-* (vdda at tt).
+* bad is low while sup is above about 1.53 V rising, 1.51 V falling.
 * In power-down the divider is open and bad is low.
 .subckt bias_monitor sup vref vbn pd pdb bad vdds vdd vss
 
-* divider of 26 kohm units, 14 below the tap, open in power-down
-xrh   sup   hys   vss   sky130_fd_pr__res_high_po w=0.35 l=17.5
-xrt1  hys   t1    vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrt2  t1    t2    vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrt3  t2    t3    vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrt4  t3    t4    vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrt5  t4    t5    vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrt6  t5    t6    vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrt7  t6    t7    vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrt8  t7    t8    vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrt9  t8    t9    vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrt10 t9    t10   vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrt11 t10   t11   vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrt12 t11   tap   vss   sky130_fd_pr__res_high_po w=0.35 l=12.5
-xrb1  tap   b1    vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrb2  b1    b2    vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrb3  b2    b3    vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrb4  b3    b4    vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrb5  b4    b5    vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrb6  b5    b6    vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrb7  b6    b7    vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrb8  b7    b8    vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrb9  b8    b9    vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrb10 b9    b10   vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrb11 b10   b11   vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrb12 b11   b12   vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrb13 b12   b13   vss   sky130_fd_pr__res_high_po w=0.35 l=25
-xrb14 b13   bot   vss   sky130_fd_pr__res_high_po w=0.35 l=25
+* divider of 52 kohm units, open in power-down
+xrt1  sup   t1    vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrt2  t1    t2    vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrt3  t2    t3    vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrt4  t3    t4    vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrt5  t4    t5    vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrt6  t5    t6    vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrt7  t6    t7    vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrt8  t7    tap   vss   sky130_fd_pr__res_high_po w=0.35 l=51
+xrb1  tap   b1    vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrb2  b1    b2    vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrb3  b2    b3    vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrb4  b3    b4    vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrb5  b4    b5    vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrb6  b5    b6    vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrb7  b6    b7    vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrb8  b7    b8    vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrb9  b8    b9    vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrb10 b9    b10   vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrb11 b10   b11   vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrb12 b11   hys   vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrh   hys   bot   vss   sky130_fd_pr__res_high_po w=0.35 l=12.5
 xoff  bot   pdb   vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hysteresis, top unit shorted once the supply is good
-xhys  hys   bad   sup   sup   sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hysteresis, bottom unit shorted while the supply is bad
+xhys  hys   bad   bot   vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* comparator, 1 uA tail, low-Vt pair for headroom at vref
+* comparator
+xcmp  tap   vref  bad   vbn   pd    vdds  vdd   vss   bias_compare
+
+.ends bias_monitor
+
+* ------------------------------------------------------------------------
+* supply reference
+* ------------------------------------------------------------------------
+* Bandgap of the Kuijk kind. The amplifier holds va and vb equal, so R0
+* carries ln(8) kT/q and vbg is vbe plus ten times that, about 1.2 V.
+* vref is three quarters of vbg, for the comparators' input range.
+* In power-down vdds is grounded and vbn is low, so every node sits at vss.
+.subckt bias_reference vref vbn pd vdds vdd vss
+
+* PNP, one unit against eight
+xq1   vss   vss   va    sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2a  vss   vss   ve    sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b  vss   vss   ve    sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2c  vss   vss   ve    sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2d  vss   vss   ve    sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2e  vss   vss   ve    sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2f  vss   vss   ve    sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2g  vss   vss   ve    sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2h  vss   vss   ve    sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* R0 and R1 of 52 kohm units
+xr0   vb    ve    vss   sky130_fd_pr__res_high_po w=0.35 l=25
+xr1a1 vbg   ra1   vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xr1a2 ra1   ra2   vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xr1a3 ra2   ra3   vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xr1a4 ra3   ra4   vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xr1a5 ra4   va    vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xr1b1 vbg   rb1   vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xr1b2 rb1   rb2   vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xr1b3 rb2   rb3   vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xr1b4 rb3   rb4   vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xr1b5 rb4   vb    vss   sky130_fd_pr__res_high_po w=0.35 l=50
+
+* vref tap, two units over six
+xrv1  vbg   rv1   vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrv2  rv1   vref  vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrv3  vref  rv3   vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrv4  rv3   rv4   vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrv5  rv4   rv5   vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrv6  rv5   rv6   vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrv7  rv6   rv7   vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrv8  rv7   vss   vss   sky130_fd_pr__res_high_po w=0.35 l=50
+
+* amplifier, first stage
+xtl   tl    vbn   vss   vss   sky130_fd_pr__nfet_01v8 w=5.6 l=2 ad=1.62 as=1.62 pd=11.78 ps=11.78
+xinb  od    vb    tl    vss   sky130_fd_pr__nfet_01v8_lvt w=50 l=8 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xina  o1    va    tl    vss   sky130_fd_pr__nfet_01v8_lvt w=50 l=8 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xld   od    od    vdds  vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlo   o1    od    vdds  vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* amplifier, output stage
+xpo   vbg   o1    vdds  vdd   sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcc   o1    vbg   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* start-up
+xsp   sdet  vbn   vdds  vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn   sdet  vref  vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xst   o1    sdet  vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xo1o  o1    pd    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsdo  sdet  pd    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+.ends bias_reference
+
+* ------------------------------------------------------------------------
+* comparator
+* ------------------------------------------------------------------------
+* low is high while a is below b. In power-down it is low.
+.subckt bias_compare a b low vbn pd vdds vdd vss
+
+* 1 uA tail, input pair and loads sized for a 1 mV offset
 xtail cs    vbn   vss   vss   sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38
-xinr  mir   vref  cs    vss   sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xint  cmp   tap   cs    vss   sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xldd  mir   mir   vdds  vdd   sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xldo  cmp   mir   vdds  vdd   sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinb  mir   b     cs    vss   sky130_fd_pr__nfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xina  cmp   a     cs    vss   sky130_fd_pr__nfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xldd  mir   mir   vdds  vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xldo  cmp   mir   vdds  vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcoff cmp   pd    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * clean logic levels
-xi1p  good  cmp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xi1n  good  cmp   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xi2p  bad   good  vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xi2n  bad   good  vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi1p  high  cmp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xi1n  high  cmp   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi2p  low   high  vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xi2n  low   high  vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-.ends bias_monitor
+.ends bias_compare
 
 * ------------------------------------------------------------------------
 * gates
@@ -182,13 +259,6 @@ xna   y     a     vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 xnb   y     b     vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnc   y     c     vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends bias_nor3
-
-.subckt bias_nor2 y a b vdd vss
-xpa   n1    a     vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpb   y     b     n1    vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xna   y     a     vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnb   y     b     vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends bias_nor2
 
 .subckt bias_nand2 y a b vdd vss
 xpa   y     a     vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
