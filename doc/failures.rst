@@ -493,3 +493,94 @@ second top level. The logic bench leaves out files ending in ``_tb.sv`` and name
 
 Reading the flow's routed Verilog in OpenROAD stopped with error ORD-2010. The timing script
 reads the routed database ``6_final.odb`` and its parasitics instead.
+
+13. Supply monitor
+==================
+
+The monitors now compare each supply against a bandgap of the Kuijk kind, with a comparator
+of 20/5 low-Vt inputs each. bias_ok's filter charges 0.8 pF at about 0.6 uA to rise (about
+1.2 us) and discharges it at about 1.5 uA to fall (0.8 us at tt). The thresholds come from the monitor bench, which crosses them at 2 mV/us with the other
+supply at either end of its range
+(``signoff sim signoff/orchid_tune.toml monitor --corner C --samples 30 -j 1 --at v_other=V``).
+Over 30 samples the rising thresholds reach at most 1.566 V at mean plus 3 sigma (tt, vdda
+monitor) and the falling ones at least 1.476 V at mean minus 3 sigma (fast, vdda monitor),
+with sigma 7.2 to 11.5 mV. The same bench on the previous reference read the vddd monitor
+rising at 1.567 V nominal at fast with vdda at 1.98 V. The kit's model of the
+W3p40L3p40 PNP draws its saturation current mismatch at 0.13 times that of the small unit, so
+the samples carry little PNP mismatch, and the spread comes from the amplifier and R0.
+
+13.1 Low-Vt PMOS beyond the model's length
+------------------------------------------
+
+The first loads of the bandgap's amplifier were 8/40 low-Vt PMOS. The kit's model set that
+signoff reads bins pfet_01v8_lvt up to a length of 20.2 um, so ngspice stopped with "could
+not find a valid modelname" (monitor bench, tt). No device of the block is now longer than
+20 um.
+
+13.2 Amplifier load at the edge of saturation
+---------------------------------------------
+
+With 8/20 loads (overdrive about 0.5 V) and an 8/1 output PMOS, o1 sat only 0.52 V below the
+supply at fast, so the output-side load was near its linear region. The amplifier then held
+va 3.2 mV below vb and vbg rose to 1.267 V, and the vddd monitor rose at
+1.559 V at fast against 1.531 V at tt and 1.521 V at slow (monitor bench, vdda at 1.98 V,
+nominal). The loads are 16/16 (overdrive about 0.3 V) and the output PMOS 2/1, which lowers
+o1, and the three corners then read 1.502, 1.505 and 1.500 V before the divider was trimmed.
+
+13.3 Thresholds moved by the sweep
+----------------------------------
+
+With the supply swept at 10 mV/us, the vdda monitor fell at 1.468 V and the vddd monitor at
+1.486 V at slow, and vref read 20 mV apart on the way down and on the way up at the same
+supply. The amplifier's load gates (2.6 pF) and its Miller capacitor must follow vdda, which
+at 10 mV/us takes about 26 nA from a 1 uA branch, about 1 mV at the amplifier's input and
+11 mV on vbg. The bench now crosses the thresholds at 2 mV/us and the amplifier's tail is
+4 uA.
+
+13.4 bias_ok high at 1.27 V during a supply ramp
+------------------------------------------------
+
+In the startup bench's case b (both supplies ramp over 20 us with pd low, tt) bias_ok first
+rose at 1.27 V. The bandgap's start-up let go of o1 once vref passed an NMOS threshold, about
+0.45 V, while the amplifier still sat near the balanced point at zero PNP current, and a low
+vref makes every supply read as good. A rising filter of 2 us alone still let bias_ok rise at
+1.34 V, because the filter's first inverter switched at about 0.55 V with a 1.35 V supply. The
+flag now also waits for vref to pass a Vgs plus I R level of about 0.78 V (the previous
+reference cell, through a third comparator), the first inverter's NMOS is 1 um long, and the
+rising filter is about 1.2 us. bias_ok now rises at 1.71 V at tt and 1.70 V at fast, after the
+ramp has passed the threshold by the filter time, and at 1.62 V at slow, after the ramp ends.
+t_start_us is 2.65 us at tt, 3.85 us at slow and 1.94 us at fast, against 0.51, 0.81 and
+0.35 us before, and the tune bench's wake-up at slow is 12.50 us
+(``signoff sim signoff/orchid_tune.toml tune --corner slow --samples 0``, with the shorter
+discharge of main merged).
+
+13.5 Power-down current through the start-up detector
+-----------------------------------------------------
+
+With its detector node floating in power-down, the bias block drew 0.17 uA in the startup
+bench's case a at tt, against 0.0017 uA before. A PMOS that pulled the node to vdd in
+power-down raised it to 0.53 uA at tt and 0.84 uA at fast, because the detector's pull-up PMOS
+then conducted from the node into the grounded vdds. An NMOS now pulls the node to vss in
+power-down: 0.0011 uA at tt and 0.019 uA at fast, and the standby bench reads 0.751 uA at fast
+for the whole macro (``signoff sim signoff/orchid_tune.toml standby --corner fast``).
+
+13.6 Falling filter as a difference of two currents
+---------------------------------------------------
+
+The first falling filter discharged dly through an NMOS source while the PMOS source kept
+charging it. At slow the difference was small: a loss of vddd to 1.3 V pulled bias_ok low only
+after 5.5 us, and a loss of vdda never did within 6 us (startup bench, slow). A PMOS switch
+driven by okb now opens the charging source while any input reads bad. A loss now pulls
+bias_ok low after 0.78 and 0.79 us at tt, 1.33 and 1.85 us at slow and 0.48 and 0.45 us at
+fast (vddd, vdda), and a dip of 100 mV for 50 ns on either supply leaves it high at every
+corner.
+
+13.7 Stall of order 3 below the new rising threshold
+----------------------------------------------------
+
+The powerup bench's order 3 held both supplies at 1.52 V through the tuning, just above the
+previous threshold at slow. With the rising thresholds now at 1.53 to 1.54 V nominal, bias_ok
+waited for the final rise, ready rose at 49.5 us and tune_fit found ready low in its window
+(``--corner fast --at vddd=1.62`` with order 3). The stall is now at 1.56 V, above the rising
+threshold's mean plus 3 sigma at slow (1.560 V), and slow_ramp reads -0.23 % with ready at
+31.3 us (``signoff sim signoff/orchid_tune.toml powerup --corner slow --samples 0 --at order=3``).
