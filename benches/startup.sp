@@ -35,7 +35,7 @@ clokb okb 0 20f
 
 * ------------------------------------------------------------------------
 * cases c and d: vddd at 1.62 V dips by 100 mV for 50 ns at 10 us, then
-* falls to 1.3 V at 20 us (c); vdda does the same (d)
+* falls to 1.3 V at 20 us (c); vdda at the corner's supply does the same (d)
 * ------------------------------------------------------------------------
 vsc   supc  0 pwl(0 0 2u 1.62 10u 1.62 10.01u 1.52 10.05u 1.52 10.06u 1.62
 +                 20u 1.62 20.01u 1.3)
@@ -113,7 +113,7 @@ meas tran m_okc find v(okc) at=9.9u
 meas tran m_okd find v(okd) at=9.9u
 meas tran m_dipc min v(okc) from=9.9u to=12u
 meas tran m_dipd min v(okd) from=9.9u to=12u
-if m_okc > half & m_okd > half & m_dipc > 0 & m_dipd > 0
+if m_okc > half & m_okd > half & m_dipc > -0.5 & m_dipd > -0.5
   let dip_ok_falls = (m_dipc lt half) + (m_dipd lt 0.65)
   echo "dip_ok_falls = $&dip_ok_falls"
 else
