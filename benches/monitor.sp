@@ -17,7 +17,7 @@ rpd   0     pdi 1k
 xbuf  pdi 0 0 fix fix pdo sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------
-* vdda swept (case a) and vddd swept (case d)
+* vdda swept, then vddd swept
 * ------------------------------------------------------------------------
 xba   pdo fix   iopa icmpa oka sweep 0 bias
 xbd   pdo sweep iopd icmpd okd fix   0 bias
@@ -36,7 +36,7 @@ clokd okd 0 20f
 * Each threshold is read on the monitor's own output, so the filters of
 * bias_ok do not move it.
 .control
-save v(sweep) v(fix) v(xba.abad) v(xbd.dbad) v(oka) v(okd)
+save v(sweep) v(xba.abad) v(xbd.dbad)
 tran 20n 192u
 
 * below half of the lowest swept supply
