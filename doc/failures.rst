@@ -604,6 +604,51 @@ fast             5.75        0.261        0.049
 
 The comparator's output falls within 3 to 6 ns of the next discharge at every corner.
 
+12.6 Folded cascode with the four-period first discharge
+--------------------------------------------------------
+
+With the timing of section 12.5 and the divider at 7.4 kohm and 16 pF, the stage of section
+12.4 moved vhalf by 0.60 mV at tt in the first charge phase and 0.42 mV in the next, 0.57 and
+0.29 mV at slow, 0.05 and 0.49 mV at slow and 1.45 V, and 0.85 and 0.82 mV at fast. Its
+delays of 7.14, 7.99, 8.52 and 6.87 ns shift by +0.85, +1.38 and -0.27 ns from tt, so the kick
+and delay rows hold, and only the offset of section 12.4 (-2.04 to +2.11 mV) misses.
+
+The fourth attempt sized the stage for offset, by the kit's mismatch coefficients (3.36 mV um
+for the NMOS threshold, 5.86 mV um for the PMOS and 2.06 % um for the poly sheet): a 400/0.8
+input pair, folding sources of 192/2 on 2.7 kohm degeneration 5.73 um wide, loads 5.73 um wide
+and 9.5 um plates. Its figures (``signoff sim signoff/orchid_tune.toml compare --corner C
+--samples 0``) are listed below.
+
+==============  ==========  ===========  ==========
+Case            Delay (ns)  First (mV)   Next (mV)
+==============  ==========  ===========  ==========
+tt              7.65        0.70         0.47
+slow            8.68        0.68         0.32
+slow, 1.45 V    9.18        0.75         0.41
+fast            7.37        0.98         0.91
+==============  ==========  ===========  ==========
+
+The delay at slow and 1.45 V shifted by +1.53 ns against 1.5 ns. The offset run at tt was
+stopped after 13 of its 30 samples, whose mean of 0.035 mV and sigma of 0.515 mV already gave
+-1.51 to +1.58 mV at 3 sigma. The stage drew 358 uA at tt against the chain's 298 uA, so the
+power while tuning would rise by about 0.11 mW. The estimate from the coefficients had been
+0.36 mV of sigma. The input pair runs in moderate inversion at 32 uA, so its gm, and with it
+the first stage's gain, is lower than the estimate took, and the folding sources, loads and
+second pair weigh more at the input.
+
+12.7 Larger input pair and plates
+---------------------------------
+
+The fifth attempt raised the input pair to 480/0.7, the second pair to 48/1.5 and the plates
+to 11 um, for more gain ahead of the second pair and a smaller kick. The kick fell to 0.42 mV
+at tt and 0.55 mV at slow and 1.45 V, but the load on the first stage's outputs slowed it to
+8.84 ns at tt and 10.43 ns at slow and 1.45 V, a shift of +1.59 ns, and at fast the output did
+not switch in the first charge phase (the measure found the next rise 633 ns after the
+crossing). A variant without the third stage did not switch at slow or fast either. Neither
+was analysed further. After these attempts the resistor-loaded chain of section 9.1, which
+meets every compare row, stays in the macro, and the departure stays open with the fourth
+attempt's figures as the best.
+
 13. Supply monitor
 ==================
 
