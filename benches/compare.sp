@@ -10,9 +10,11 @@
 * ------------------------------------------------------------------------
 * en rises and the divider and comparator settle for 32 reference periods.
 * The replica, charged to vdd meanwhile, is discharged over the last four
-* of them and released. The next discharge starts at the sample edge, 500 ns
-* after the release, lasts one period, and is followed by a second charge
-* at the same code, as each later period of the search runs.
+* of them and released into a first charge phase, which the search does not
+* decide on. The next discharge starts at its sample edge, 500 ns after the
+* release, and lasts one period, as in every deciding period. The second
+* charge phase, at the same code, is the one measured, and it runs for 1 us
+* so that a ramp which crosses after the sample is still seen.
 .param t_pd       = 0.2u
 .param t_enable   = 2u
 .param t_dis      = {t_enable + 29*125n}
@@ -118,7 +120,6 @@ tran 1n $&t_end
 let vsup = vecmax(v(vdd))
 let vtrip = vsup/2
 let vdiff = v(tri) - v(ref)
-let kick_first_mv = -1
 
 * out while en is low
 let out_low = -1
@@ -154,19 +155,49 @@ else
   echo "idd_ua failed"
 end
 
-* discharge release, at the switch gate's half swing
+* releases, at the switch gate's half swing
 let trel = -1
+let tdis2 = -1
+let trel2 = -1
 let vlogic_half = vlogic/2
 meas tran trel when v(dis)=$&vlogic_half fall=1 from=$&t_dis
-if trel < t_release
+meas tran tdis2 when v(dis)=$&vlogic_half rise=1 from=$&t_release
+meas tran trel2 when v(dis)=$&vlogic_half fall=1 from=$&t_dis2
+if trel < t_release or tdis2 < trel or trel2 < tdis2
   echo "residue_mv failed: no discharge release"
   echo "delay_ns failed: no discharge release"
   echo "kick_mv failed: no discharge release"
 else
 
+  * first charge phase
+  * Its crossing and decision, where they come before the next discharge,
+  * are printed, and the output must then fall within that discharge.
+  let tcross1 = -1
+  let tout1 = -1
+  meas tran tcross1 when v(vrep)=v(vhalf) rise=1 from=$&trel
+  meas tran tout1 when v(out)=$&vtrip rise=1 from=$&trel
+  if tcross1 > trel and tcross1 < tdis2
+    let vh_rel1 = -1
+    let vh_cross1 = -1
+    meas tran vh_rel1 find v(vhalf) at=$&trel
+    meas tran vh_cross1 find v(vhalf) at=$&tcross1
+    let kick_first_mv = 1e3*abs(vh_cross1 - vh_rel1)
+    echo "kick_first_mv = $&kick_first_mv"
+  end
+  if tout1 > trel and tout1 < tdis2
+    let tfall = -1
+    meas tran tfall when v(out)=$&vtrip fall=1 from=$&tdis2
+    if tfall > tdis2 and tfall < trel2
+      let reset_ns = (tfall - tdis2)*1e9
+      echo "reset_ns = $&reset_ns"
+    else
+      echo "reset_ns failed: out did not fall within the discharge"
+    end
+  end
+
   * discharge residue
   let vres = -1
-  let t_d = trel - 1n
+  let t_d = trel2 - 1n
   meas tran vres find v(vrep) at=$&t_d
   if vres >= 0
     let residue_mv = vres*1e3
@@ -175,15 +206,15 @@ else
     echo "residue_mv failed"
   end
 
-  * delay on the replica ramp
+  * delay on the replica ramp, second charge phase
   let tcross = -1
   let tout = -1
-  meas tran tcross when v(vrep)=v(vhalf) rise=1 from=$&trel
-  meas tran tout when v(out)=$&vtrip rise=1 from=$&trel
-  if tcross > trel and tout > tcross
+  meas tran tcross when v(vrep)=v(vhalf) rise=1 from=$&trel2
+  meas tran tout when v(out)=$&vtrip rise=1 from=$&trel2
+  if tcross > trel2 and tout > tcross
     let delay_ns = (tout - tcross)*1e9
     let delay_shift_ns = delay_ns - delay_typical_ns
-    let t_cross_ns = (tcross - trel)*1e9
+    let t_cross_ns = (tcross - trel2)*1e9
     echo "delay_ns = $&delay_ns"
     echo "delay_shift_ns = $&delay_shift_ns"
     echo "t_cross_ns = $&t_cross_ns"
@@ -202,78 +233,23 @@ else
       echo "slope_mv_ns failed"
     end
 
-    * vhalf from the discharge release to the crossing
+    * vhalf from the second release to its crossing
     let vh_rel = -1
     let vh_cross = -1
-    meas tran vh_rel find v(vhalf) at=$&trel
+    meas tran vh_rel find v(vhalf) at=$&trel2
     meas tran vh_cross find v(vhalf) at=$&tcross
     if vh_rel > 0 and vh_cross > 0
-      let kick_first_mv = 1e3*abs(vh_cross - vh_rel)
+      let kick_mv = 1e3*abs(vh_cross - vh_rel)
       let vhalf_error_mv = 1e3*(vh_cross - vsup/2)
-      echo "kick_first_mv = $&kick_first_mv"
+      echo "kick_mv = $&kick_mv"
       echo "vhalf_error_mv = $&vhalf_error_mv"
     else
-      echo "kick_mv failed: no vhalf at the first release or crossing"
+      echo "kick_mv failed"
     end
   else
-    echo "delay_ns failed: no crossing or no decision after the release"
-    echo "kick_mv failed: no crossing after the release"
+    echo "delay_ns failed: no crossing or no decision after the second release"
+    echo "kick_mv failed: no crossing after the second release"
   end
-end
-
-* reset by the next discharge
-* After the crossing the second discharge must bring out back to 0 within
-* its one period, and vhalf must hold over the second charge as well.
-let tdis2 = -1
-let trel2 = -1
-let tfall2 = -1
-meas tran tdis2 when v(dis)=$&vlogic_half rise=1 from=$&t_release
-meas tran trel2 when v(dis)=$&vlogic_half fall=1 from=$&t_dis2
-meas tran tfall2 when v(out)=$&vtrip fall=1 from=$&t_release
-if tdis2 > t_release and trel2 > tdis2
-  let out_rel2 = -10
-  meas tran out_rel2 find v(out) at=$&trel2
-  if out_rel2 > -1
-    let out_release_mv = out_rel2*1e3
-    echo "out_release_mv = $&out_release_mv"
-    if out_rel2 > vtrip
-      echo "out_release_mv out still high at the release"
-    end
-  else
-    echo "out_release_mv failed"
-  end
-  if tfall2 > tdis2 and tfall2 < trel2
-    let reset_ns = (tfall2 - tdis2)*1e9
-    echo "reset_ns = $&reset_ns"
-  else
-    echo "reset_ns failed: out did not fall within the discharge"
-  end
-
-  * vhalf from the second release to the second crossing
-  let tcross2 = -1
-  let vh_rel2 = -1
-  let vh_cross2 = -1
-  meas tran tcross2 when v(vrep)=v(vhalf) rise=1 from=$&trel2
-  if tcross2 > trel2
-    meas tran vh_rel2 find v(vhalf) at=$&trel2
-    meas tran vh_cross2 find v(vhalf) at=$&tcross2
-  end
-  if tcross2 > trel2 and vh_rel2 > 0 and vh_cross2 > 0
-    let kick_next_mv = 1e3*abs(vh_cross2 - vh_rel2)
-    echo "kick_next_mv = $&kick_next_mv"
-    if kick_first_mv >= 0
-      let kick_mv = kick_first_mv
-      if kick_next_mv > kick_mv
-        let kick_mv = kick_next_mv
-      end
-      echo "kick_mv = $&kick_mv"
-    end
-  else
-    echo "kick_mv failed: no second crossing"
-  end
-else
-  echo "reset_ns failed: no second discharge"
-  echo "kick_mv failed: no second discharge"
 end
 
 * offset from the slow triangle, up and down trips averaged

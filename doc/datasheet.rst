@@ -86,11 +86,15 @@ The macro has the following ports.
 3.1 Wake-up
 -----------
 
-When pd falls, the bias block starts and raises bias_ok once its current is established and
-both supplies are above about 1.48 V. tune_ctrl is held in reset while pd is high or
+When pd falls, the bias block starts and raises bias_ok once its current and its bandgap
+reference are established and both supplies are above the rising threshold of the supply
+monitors (about 1.54 V at tt, at most 1.59 V at mean plus 3 sigma). bias_ok waits about
+1.2 us before it rises and about 0.8 us before it falls, so a dip of 100 mV for 50 ns on
+either supply leaves it high. Once high, it holds down to the falling threshold (about
+1.52 V at tt, at least 1.45 V at mean less 3 sigma). tune_ctrl is held in reset while pd is high or
 bias_ok is low, so a supply that ramps with pd held low still gives one tuning, and no
 decision is taken on a dead comparator. The op-amp's outputs reach their common mode within
-0.34 us of pd falling at every corner.
+0.31 us of pd falling at every corner (section 4).
 
 3.2 Tuning sequence
 -------------------
@@ -103,9 +107,11 @@ An output of 1 means that the replica crossed early, so its RC product is too sm
 bit under test is cleared. The decision is written into the code at the sample edge, and the
 next bit under test is set at the same edge, so the banks settle on the new code while the
 replica is discharged. The first period only exercises the replica and comparator, and the
-other six decide the six bits. The search ends on the largest code whose RC product is at or
+other six decide the six bits. The replica charges to vdda during the settle wait, so its
+first discharge starts four reference periods before the search and the comparator's gate
+charge, which that discharge draws from vhalf, has gone by the first release. The search ends on the largest code whose RC product is at or
 above the threshold. ready is set at the last sample, and the comparator, the divider and the
-replica are then switched off. Wake-up to ready takes about 9.3 us at tt.
+replica are then switched off. Wake-up to ready takes about 11 us at tt (section 4).
 
 The 148 pF replica discharges through its switch in a few nanoseconds, so one reference
 period of discharge is ample. A longer discharge only lets the replica bank draw vdda/R
@@ -138,12 +144,12 @@ supply, 1.45 V, mismatch samples) show their figures under Other conditions. The
 other blocks as schematics, "transistors, core alone" the bank bench on the extracted core,
 and "model against transistors" the real-number model, fitted to block runs at the corner,
 against the macro's tuning on transistors in the same run. Every figure comes from the CI run
-of commit 31edce0 (``.ci/run`` on a clean clone with an empty HOME).
+of commit 62c7772 (``.ci/run`` on a clean clone with an empty HOME).
 
 .. include:: datasheet_figures.rst
 
 The tuned cutoff error at each corner, nominal and with five mismatch samples, is shown
-below (CI run of commit 31edce0).
+below (CI run of commit 62c7772).
 
 .. image:: cutoff_error.png
 
@@ -261,8 +267,8 @@ other blocks are not drawn, so the area of the macro is not known yet.
 =============
 
 The items below stand open in the pending list of the sign-off configuration. Each was
-either run three times without meeting its limit or, for the crossings, shown by analysis
-to lie beyond the 6-bit code.
+either run three times or more without meeting its limit, shown by analysis to lie beyond
+the 6-bit code (the crossings), or is a block or mode not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -279,12 +285,22 @@ to lie beyond the 6-bit code.
        capacitance terms do not cancel. The in-use figure, with the capacitors scaled to
        1 MHz at each code, is met (section 4), and what lowers the nominal figure raises
        the in-use one.
-   * - Folded-cascode comparator (design review, case L2)
-     - vhalf kick 1.03 mV, offset -1.62 to +1.70 mV (3 sigma)
-     - 1.0 mV and ±1.5 mV
-     - Three folded-cascode input stages on the bias block's current missed the kick and
-       offset rows. The macro keeps three resistor-loaded stages, which meet every
-       comparator row.
+   * - Folded-cascode comparator (design review, cases L2 and M1)
+     - delay shift +1.53 ns at slow and 1.45 V, offset -1.51 to +1.58 mV (3 sigma)
+     - 1.5 ns and ±1.5 mV
+     - Eight folded-cascode input stages on the bias block's current each missed a
+       comparator row (design failures, sections 9.4 and 12). The macro keeps three
+       resistor-loaded stages, which meet every comparator row.
+   * - Drawn capacitor array and op-amp (design review, case M3)
+     - not drawn
+     - locked rows ``cap_ratio_extracted`` and ``pm_filter_extracted``
+     - The capacitors and the op-amp are simulated as schematics with estimated wire
+       loads. They are the next blocks to be drawn.
+   * - Background retune and range flag (design review, cases M4 and M10)
+     - not built
+     - none in the specification
+     - A retune moves the filter's banks through the search, and a stuck comparator
+       ends the search at a range end without a flag.
    * - Crossing passives_high (ff, 1.98 V, 105 C, res and cap high)
      - cutoff -6.64 % at code 63, 3.19 mW
      - ±3 %, 3 mW at typical

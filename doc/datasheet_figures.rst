@@ -1,4 +1,4 @@
-.. Written by tools/datasheet_plots.py from CI run of commit 31edce0. Do not edit.
+.. Written by tools/datasheet_plots.py from the CI run of commit 62c7772. Do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -14,7 +14,7 @@
    * - Main function at typical: tuned cutoff error, whole macro
      - at least -3, at most 3
      - %
-     - -0.1286
+     - -0.1289
      - 
      - 
      - 
@@ -22,9 +22,9 @@
    * - Main function at every corner: tuned cutoff error, whole macro
      - at least -3, at most 3
      - %
-     - -0.1286
-     - -0.2292
-     - -0.3053
+     - -0.1289
+     - -0.2298
+     - -0.3055
      - 
      - transistors
    * - Cutoff within 3% of 1 MHz after tuning, every corner with mismatch
@@ -33,7 +33,7 @@
      - 
      - 
      - 
-     - -0.2332 (fast sample 1); -0.2337 (fast sample 2); -0.1967 (fast sample 3); -0.2346 (fast sample 4); -0.4374 (fast sample 5); -0.1798 (slow sample 1); -0.1834 (slow sample 2); -0.0535 (slow sample 3); -0.2043 (slow sample 4); 0.4207 (slow sample 5); -0.0196 (tt sample 1); -0.0502 (tt sample 2); -0.0292 (tt sample 3); -0.01 (tt sample 4); -0.1648 (tt sample 5)
+     - -0.3582 (fast sample 1); -0.3295 (fast sample 2); -0.3393 (fast sample 3); -0.2932 (fast sample 4); -0.1784 (fast sample 5); -0.3152 (slow sample 1); -0.4018 (slow sample 2); -0.3129 (slow sample 3); -0.3625 (slow sample 4); -0.1143 (slow sample 5); -0.1823 (tt sample 1); -0.1957 (tt sample 2); -0.1492 (tt sample 3); -0.1879 (tt sample 4); -0.0044 (tt sample 5)
      - transistors
    * - Stretch: cutoff within 1.5% after tuning
      - at least -1.5, at most 1.5
@@ -41,36 +41,36 @@
      - 
      - 
      - 
-     - -0.2332 (fast sample 1); -0.2337 (fast sample 2); -0.1967 (fast sample 3); -0.2346 (fast sample 4); -0.4374 (fast sample 5); -0.1798 (slow sample 1); -0.1834 (slow sample 2); -0.0535 (slow sample 3); -0.2043 (slow sample 4); 0.4207 (slow sample 5); -0.0196 (tt sample 1); -0.0502 (tt sample 2); -0.0292 (tt sample 3); -0.01 (tt sample 4); -0.1648 (tt sample 5)
+     - -0.3582 (fast sample 1); -0.3295 (fast sample 2); -0.3393 (fast sample 3); -0.2932 (fast sample 4); -0.1784 (fast sample 5); -0.3152 (slow sample 1); -0.4018 (slow sample 2); -0.3129 (slow sample 3); -0.3625 (slow sample 4); -0.1143 (slow sample 5); -0.1823 (tt sample 1); -0.1957 (tt sample 2); -0.1492 (tt sample 3); -0.1879 (tt sample 4); -0.0044 (tt sample 5)
      - transistors
    * - Wake-up to ready from an 8 MHz reference
      - at most 20
      - us
-     - 12
-     - 12.25
-     - 11.75
+     - 11.38
+     - 12.5
+     - 10.63
      - 
      - transistors
    * - THD at 100 kHz, 1.2 Vpp differential output
      - at most -60
      - dBc
-     - -88.97
-     - -83.15
-     - -92.83
+     - -88.95
+     - -83.11
+     - -92.82
      - 
      - transistors
    * - Stretch: THD at 100 kHz, 1.2 Vpp differential output
      - at most -70
      - dBc
-     - -88.97
-     - -83.15
-     - -92.83
+     - -88.95
+     - -83.11
+     - -92.82
      - 
      - transistors
    * - Output noise integrated to 1 MHz, from .noise
      - at most 150
      - uV
-     - 41.26
+     - 41.27
      - 
      - 
      - 
@@ -78,23 +78,23 @@
    * - Phase margin of the filter loop
      - at least 55
      - deg
-     - 66.36
-     - 69.42
-     - 63.38
+     - 64.29
+     - 67.54
+     - 61.26
      - 
      - transistors
    * - Phase margin of the common-mode feedback loop
      - at least 50
      - deg
-     - 64.22
-     - 63.76
-     - 64.24
+     - 61.85
+     - 61.6
+     - 61.67
      - 
      - transistors
    * - Active power, both supplies
      - at most 3
      - mW
-     - 2.78
+     - 2.744
      - 
      - 
      - 
@@ -104,15 +104,15 @@
      - uA
      - 
      - 
-     - 0.7475
+     - 0.7498
      - 
      - transistors
    * - Bias start-up from a dead state, within the wake-up time
      - at most 20
      - us
-     - 0.5107
-     - 0.8065
-     - 0.3543
+     - 2.655
+     - 3.854
+     - 1.94
      - 
      - transistors
    * - Bank conductance span, at least 1.25/0.75 (RC product +-25%)
@@ -135,8 +135,8 @@
      - at least -1, at most 1
      - %
      - -0.3047
-     - -0.3208
-     - -0.2857
+     - -0.3206
+     - -0.2856
      - 
      - model against transistors
    * - Self-checking bench of the tuning logic, failures
@@ -146,7 +146,7 @@
      - 
      - 
      - 
-     - transistors, core alone
+     - RTL in Icarus, on the model
    * - Reset test in Icarus, unknown outputs
      - at most 0
      - 
@@ -154,7 +154,7 @@
      - 
      - 
      - 
-     - transistors, core alone
+     - RTL in Icarus, on the model
    * - Routed logic, router violations
      - at most 0
      - 
@@ -162,37 +162,37 @@
      - 
      - 
      - 
-     - transistors, core alone
+     - routed logic, stock flow
    * - Worst setup slack, slow and fast, 5% derate
      - at least 0
      - ns
-     - 97.28
+     - 97.26
      - 
      - 
      - 
-     - transistors, core alone
+     - routed logic, stock flow
    * - Worst hold slack, slow and fast, 5% derate
      - at least 0
      - ns
-     - 0.0966
+     - 0.0978
      - 
      - 
      - 
-     - transistors, core alone
+     - routed logic, stock flow
    * - Logic leakage at the fast corner, from Liberty
      - none
      - nW
-     - 2014
+     - 1830
      - 
      - 
      - 
-     - transistors, core alone
+     - routed logic, stock flow
    * - Tuned cutoff after both supplies ramp over 20 us with pd held low (DR1)
      - at least -3, at most 3
      - %
-     - -0.1286
-     - -0.2297
-     - -0.3053
+     - -0.1289
+     - -0.231
+     - -0.3055
      - 
      - transistors
    * - Tuned cutoff with vddd rising last, and after a dip on vddd alone (R2)
@@ -201,15 +201,31 @@
      - 
      - 
      - 
-     - -0.1286 (tt order=1); -0.1297 (tt order=2)
+     - -0.1288 (tt order=1); -0.1289 (tt order=2)
      - transistors
-   * - Tuned cutoff after both supplies stall at 1.52 V through the tuning and then rise to 1.62 V
+   * - Tuned cutoff after both supplies stall at 1.56 V through the tuning and then rise to 1.62 V
      - at least -3, at most 3
      - %
      - 
      - 
      - 
-     - -0.2292 (slow order=3)
+     - -0.2297 (slow order=3)
+     - transistors
+   * - Tuned cutoff after pd is raised for 1 us in the third SAR period, wake-up counted from its fall
+     - at least -3, at most 3
+     - %
+     - 
+     - 
+     - 
+     - -0.1289 (tt pulse=1)
+     - transistors
+   * - Rises of ready over the run with pd raised for 1 us in the third SAR period: one complete tuning
+     - at least 1, at most 1
+     - 
+     - 
+     - 
+     - 
+     - 1 (tt pulse=1)
      - transistors
    * - Replica crossing time times lpf cutoff over all 64 codes, peak to peak, -3 dB from DC (DR4)
      - at most 0.6
@@ -225,14 +241,14 @@
      - 
      - 
      - 
-     - 0.4352 (tt use=1)
+     - 0.4112 (tt use=1)
      - transistors
    * - Comparator delay on the replica ramp, on the bias block's current, shift from its typical value (DR3)
      - at least -1.5, at most 1.5
      - ns
-     - -0.006
-     - 0.634
-     - -0.308
+     - 0.007
+     - 0.631
+     - -0.309
      - 
      - transistors
    * - Comparator delay shift with both supplies at 1.45 V
@@ -241,7 +257,7 @@
      - 
      - 
      - 
-     - 0.999 (slow vdd=1.45 vddd=1.45)
+     - 1.006 (slow vdd=1.45 vddd=1.45)
      - transistors
    * - Comparator input offset, 3 sigma on both sides of the mean (DR3)
      - at least -1.5, at most 1.5
@@ -249,14 +265,14 @@
      - 
      - 
      - 
-     - -1.284 to 1.125 (tt, 3sigma of 30 samples)
+     - -1.108 to 1.248 (tt, 3sigma of 30 samples)
      - transistors
    * - Change of vhalf from the discharge release to the crossing, after the 4 us settle (DR9)
      - at most 1
      - mV
-     - 0.1071
-     - 0.1417
-     - 0.2614
+     - 0.2442
+     - 0.3107
+     - 0.2629
      - 
      - transistors
    * - Change of vhalf over a charge phase with both supplies at 1.45 V
@@ -265,14 +281,126 @@
      - 
      - 
      - 
-     - 0.0666 (slow vdd=1.45 vddd=1.45)
+     - 0.3853 (slow vdd=1.45 vddd=1.45)
+     - transistors
+   * - Power while tuning, both supplies, no limit at slow and fast
+     - none
+     - mW
+     - 2.744
+     - 1.876
+     - 4.093
+     - 
+     - transistors
+   * - Power after ready, both supplies, no limit at slow and fast
+     - none
+     - mW
+     - 1.529
+     - 0.9381
+     - 2.48
+     - 
+     - transistors
+   * - Rising threshold of the vdda monitor, mean plus 3 sigma, vddd at either end (M6)
+     - at most 1.59
+     - V
+     - 
+     - 
+     - 
+     - 1.506 to 1.566 (tt v_other=1.62, 3sigma of 30 samples); 1.506 to 1.566 (tt v_other=1.98, 3sigma of 30 samples)
+     - transistors
+   * - Rising threshold of the vddd monitor, mean plus 3 sigma, vdda at either end (M6)
+     - at most 1.59
+     - V
+     - 
+     - 
+     - 
+     - 1.517 to 1.561 (tt v_other=1.62, 3sigma of 30 samples); 1.522 to 1.566 (tt v_other=1.98, 3sigma of 30 samples)
+     - transistors
+   * - Falling threshold of the vdda monitor, mean minus 3 sigma, vddd at either end (M6)
+     - at least 1.45
+     - V
+     - 
+     - 
+     - 
+     - 1.476 to 1.543 (fast v_other=1.62, 3sigma of 30 samples); 1.476 to 1.543 (fast v_other=1.98, 3sigma of 30 samples)
+     - transistors
+   * - Falling threshold of the vddd monitor, mean minus 3 sigma, vdda at either end (M6)
+     - at least 1.45
+     - V
+     - 
+     - 
+     - 
+     - 1.495 to 1.541 (fast v_other=1.62, 3sigma of 30 samples); 1.5 to 1.548 (fast v_other=1.98, 3sigma of 30 samples)
+     - transistors
+   * - Rising threshold of the vdda monitor, nominal sample, vddd at either end (M6)
+     - at most 1.59
+     - V
+     - 
+     - 
+     - 
+     - 1.533 (fast v_other=1.62); 1.533 (fast v_other=1.98); 1.534 (slow v_other=1.62); 1.534 (slow v_other=1.98)
+     - transistors
+   * - Rising threshold of the vddd monitor, nominal sample, vdda at either end (M6)
+     - at most 1.59
+     - V
+     - 
+     - 
+     - 
+     - 1.535 (fast v_other=1.62); 1.541 (fast v_other=1.98); 1.534 (slow v_other=1.62); 1.539 (slow v_other=1.98)
+     - transistors
+   * - Falling threshold of the vdda monitor, nominal sample, vddd at either end (M6)
+     - at least 1.45
+     - V
+     - 
+     - 
+     - 
+     - 1.513 (slow v_other=1.62); 1.513 (slow v_other=1.98); 1.519 (tt v_other=1.62); 1.519 (tt v_other=1.98)
+     - transistors
+   * - Falling threshold of the vddd monitor, nominal sample, vdda at either end (M6)
+     - at least 1.45
+     - V
+     - 
+     - 
+     - 
+     - 1.518 (slow v_other=1.62); 1.523 (slow v_other=1.98); 1.523 (tt v_other=1.62); 1.529 (tt v_other=1.98)
+     - transistors
+   * - Falls of bias_ok after a 100 mV, 50 ns dip on vddd at 1.62 V and on vdda (M6)
+     - at most 0
+     - 
+     - 0
+     - 0
+     - 0
+     - 
+     - transistors
+   * - Tuned cutoff after both supplies ramp over 20 us, vdda at 1.98 V and vddd at 1.62 V (M6)
+     - at least -3, at most 3
+     - %
+     - 
+     - 
+     - 
+     - -0.3058 (fast vddd=1.62)
+     - transistors
+   * - Falls of ready after a 100 mV, 50 ns dip on vddd once tuned (M6)
+     - at most 0
+     - 
+     - 
+     - 
+     - 
+     - 0 (fast order=4 vddd=1.62)
+     - transistors
+   * - Code after a 100 mV, 50 ns dip on vddd minus the code before (M6)
+     - at least 0, at most 0
+     - 
+     - 
+     - 
+     - 
+     - 0 (fast order=4 vddd=1.62)
      - transistors
    * - Op-amp output common mode within 50 mV of vdda/2 after pd falls (L1)
      - at most 3
      - us
-     - 0.1696
-     - 0.3376
-     - 0.1037
+     - 0.1673
+     - 0.3148
+     - 0.1043
      - 
      - transistors
    * - Model's final code against the transistors' code (R4)

@@ -238,3 +238,119 @@ the crossings and the README's results.
      - low
      - The benches take the logic supply from the corner's vddd.
      - cases ``analog_high`` and ``logic_high`` of the crossings
+
+5. Review of the second and third landings
+==========================================
+
+The second and third landings were read against the specification: the sign-off changes,
+the comparator, op-amp, lpf, replica, bias block, bank generator and layout script, the
+benches, tune_ctrl and the model, the wake-up waveforms of the tune bench, and 108
+fixed-seed samples of the supply monitor at fast. The table gives each finding, its
+severity, the fix taken or the reason for none, and the row or run that covers it. Figures
+name their runs in the design failures (sections 12 to 14) and in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The comparator is three resistor-loaded stages, not the folded cascode of the
+       specification.
+     - high
+     - Five more folded-cascode input stages were tried ahead of the chain (failures,
+       sections 12.2 to 12.4, 12.6 and 12.7), on MOS decoupling of vhalf, degenerated
+       folding sources, offset-sized devices and the four-period first discharge of M2.
+       Each missed a row that the chain meets. The best met the kick rows and the delay
+       shift at tt, slow and fast, but shifted by +1.53 ns at slow and 1.45 V and spread
+       its offset to -1.51 to +1.58 mV (3 sigma). The chain stays, and the departure
+       stands open with those figures.
+     - ``comparator_folded_cascode`` in ``signoff/pending``; rows
+       ``compare_delay_shift``, ``compare_delay_shift_low``, ``compare_kick``,
+       ``compare_kick_low`` and ``compare_offset`` on the chain
+   * - M2
+     - The tuning power has 7 % of margin at tt, and the replica bank draws vdda/R into
+       the discharge switch for half of each SAR period.
+     - medium
+     - One reference period of discharge in each SAR period (five periods instead of
+       eight), so the search takes 4.4 us instead of 7 us. The first discharge of a
+       search, which follows the settle with the replica at vdda, starts four periods
+       early, so the comparator's gate charge has left vhalf by the first release
+       (failures, section 12.5). The charge phase draws nearly the bank current as
+       well, so the power while tuning fell only from 2.78 to 2.73 mW at tt.
+     - row ``power_active``; stretch rows ``power_tuning`` and ``power_ready`` print the
+       power while tuning and after ready at every corner; the logic bench's SAR
+       scoreboard times each discharge
+   * - M3
+     - Only the resistor core is drawn, so the capacitors' bottom-plate and wiring
+       capacitance and the gradient between Crep and the filter's capacitors are unknown,
+       and the op-amp has no layout.
+     - high
+     - None yet. cap_core and then opamp_fd are the next blocks to be drawn, and their
+       locked limits are copied into ``signoff/``.
+     - ``cap_core`` and ``opamp_fd`` in ``signoff/pending``
+   * - M4
+     - The tuned cutoff drifts by -0.055 %/K, and a retune moves the filter's banks
+       through the whole search while the signal passes.
+     - medium
+     - None yet (beyond the specification). The search is now 4.4 us long instead of
+       7 us. A retune on the replica bank alone is planned.
+     - ``background_retune`` in ``signoff/pending``; ``make drift``
+   * - M5
+     - ``make track-corners`` and ``make crossings`` exit 0 after a failed run; the
+       datasheet repeats a sentence and gives neither the area nor the power after ready.
+     - low
+     - Both targets stop on a failed run (``make crossings`` after writing its table);
+       the sentence is gone; the datasheet gives the drawn core's area and the power
+       while tuning and after ready at each corner.
+     - a run of each target with a ``signoff`` that exits 1 first on PATH (failures,
+       section 14.1); the datasheet's table
+   * - M6
+     - bias_ok's rising threshold on vddd reaches the minimum supply on about one die in
+       a hundred at fast, and a 50 ns dip on vddd resets the search.
+     - high
+     - A bandgap reference that does not follow the supply, comparators with 20/5 low-Vt
+       inputs, re-centred dividers, and a filter that lets bias_ok rise after about
+       1.2 us and fall after about 0.8 us (failures, section 13).
+     - rows ``monitor_rise_*`` and ``monitor_fall_*`` (30 samples at tt and fast, nominal
+       at the other corners, the other supply at 1.62 V and 1.98 V), ``dip_bias_ok``,
+       ``powerup_supplies_apart``, ``dip_ready_falls`` and ``dip_code_shift``
+   * - M7
+     - The phase margin is read at code 32 only, and a dead op-amp would read well in the
+       THD and noise benches.
+     - medium
+     - The loop bench reads both loops at codes 0, 32 and 63 and reports the worst; the
+       THD bench fails unless its output is 1.2 Vpp within 5 %, the noise bench unless
+       its passband gain is within 5 % of one.
+     - rows ``pm_filter``, ``pm_cmfb``, ``thd`` and ``noise``; broken copies of both
+       decks failed (failures, section 14.3)
+   * - M8
+     - The extracted core counts the replica dummies' junction area twice, about 0.15 pF
+       on vrep.
+     - low
+     - tools/core_netlist.py takes the junctions of a device whose drain and source share
+       a net from its drawn strips, each counted once. The tuned code did not move, so
+       Crep keeps 148 units.
+     - unit tests of tools/core_netlist.py; the node's junction capacitance against a hand
+       count (failures, section 14.4)
+   * - M9
+     - The layout is described as interleaved, but its rows are mirror-symmetric.
+     - low
+     - The layout script, the datasheet and the README say what is drawn.
+     - no row needed
+   * - M10
+     - A stuck comparator ends the search on code 0 or 63 and raises ready with a wrong
+       code.
+     - medium
+     - None yet (a mode beyond the specification, planned with the background retune).
+     - ``range_flag`` in ``signoff/pending``
+   * - pd
+     - pd raised in the middle of the search had run only on the model.
+     - medium
+     - None needed: pd resets tune_ctrl at once and the wake-up restarts.
+     - rows ``pd_pulse_cutoff`` and ``pd_pulse_ready`` (tune bench at tt, pd high for
+       1 us in the third SAR period)

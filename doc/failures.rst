@@ -587,19 +587,26 @@ Only the first discharge of a search starts from vdd. Every later one starts fro
 a charge phase, near vhalf at the codes that decide the last bits, where the input device
 is already half on. tune_ctrl now raises dis four reference periods before the end of the
 settle wait, so the first discharge lasts four periods, as every discharge did before, and
-each later one lasts one period. The divider keeps 7.4 kohm and 16 pF. The compare bench
-follows the same timing and reads the kick in two charge phases, the first release after the
-settle and a second release after a one-period discharge at the same code, and the larger
-counts (``kick_first_mv``, ``kick_next_mv``, ``kick_mv``). The table gives the chain's
-figures (``signoff sim signoff/orchid_tune.toml compare --corner C --samples 0 -j 2``).
+each later one lasts one period. The divider keeps 7.4 kohm and 16 pF.
+
+The compare bench follows the same timing. Its first charge phase stands for the search's
+first period, whose decision is not used, and prints its kick as ``kick_first_mv``. The
+delay and the kick rows are read in the second charge phase, after a one-period discharge
+at the sample edge, as in the first deciding period, which still carries what is left of
+the first dip. That phase runs for 1 us, so that a ramp which crosses after the sample at a
+crossing case is still measured. A first version of the bench ended its second phase 500 ns
+after the release and read the rows in the first phase, so at five of the seven crossing
+cases, where the bench's fixed code crosses later than 500 ns, the run gave no value. The
+table gives the chain's figures (``signoff sim signoff/orchid_tune.toml compare --corner C
+--samples 0 -j 2``).
 
 ===============  ==========  ===========  ==========
-Case             Delay (ns)  First (mV)   Next (mV)
+Case             Delay (ns)  First (mV)   Kick (mV)
 ===============  ==========  ===========  ==========
-tt               6.04        0.107        0.246
-slow             6.69        0.142        0.313
-slow, 1.45 V     7.05        0.067        0.388
-fast             5.75        0.261        0.049
+tt               6.04        0.109        0.244
+slow             6.69        0.144        0.310
+slow, 1.45 V     7.05        0.070        0.385
+fast             5.75        0.263        0.051
 ===============  ==========  ===========  ==========
 
 The comparator's output falls within 3 to 6 ns of the next discharge at every corner.
@@ -608,7 +615,8 @@ The comparator's output falls within 3 to 6 ns of the next discharge at every co
 --------------------------------------------------------
 
 With the timing of section 12.5 and the divider at 7.4 kohm and 16 pF, the stage of section
-12.4 moved vhalf by 0.60 mV at tt in the first charge phase and 0.42 mV in the next, 0.57 and
+12.4 moved vhalf by 0.60 mV at tt in the first charge phase and 0.42 mV in the next (the first
+version of the bench, which read both phases and took the larger), 0.57 and
 0.29 mV at slow, 0.05 and 0.49 mV at slow and 1.45 V, and 0.85 and 0.82 mV at fast. Its
 delays of 7.14, 7.99, 8.52 and 6.87 ns shift by +0.85, +1.38 and -0.27 ns from tt, so the kick
 and delay rows hold, and only the offset of section 12.4 (-2.04 to +2.11 mV) misses.
@@ -617,7 +625,7 @@ The fourth attempt sized the stage for offset, by the kit's mismatch coefficient
 for the NMOS threshold, 5.86 mV um for the PMOS and 2.06 % um for the poly sheet): a 400/0.8
 input pair, folding sources of 192/2 on 2.7 kohm degeneration 5.73 um wide, loads 5.73 um wide
 and 9.5 um plates. Its figures (``signoff sim signoff/orchid_tune.toml compare --corner C
---samples 0``) are listed below.
+--samples 0``, first version of the bench) are listed below.
 
 ==============  ==========  ===========  ==========
 Case            Delay (ns)  First (mV)   Next (mV)

@@ -21,13 +21,15 @@ compare_offset,"tt, 3sigma of 30 samples",-1.28,mV,schematic
 compare_offset,"tt, 3sigma of 30 samples",1.13,mV,schematic
 track_in_use,tt use=1,0.44,%,schematic
 model_code_match,slow,1,,schematic
+logic_bench,tt,0,,configured
 """
 
 ROWS = [{"name": "function", "about": "Cutoff error", "min": -3.0, "max": 3.0, "unit": "%"},
         {"name": "compare_offset", "about": "Offset", "min": -1.5, "max": 1.5, "unit": "mV"},
         {"name": "track_in_use", "about": "Tracking", "max": 0.6, "unit": "%"},
         {"name": "model_cutoff", "about": "Model", "min": -1.0, "max": 1.0, "unit": "%"},
-        {"name": "model_code_match", "figure": "model.code_diff", "about": "Model code", "max": 1}]
+        {"name": "model_code_match", "figure": "model.code_diff", "about": "Model code", "max": 1},
+        {"name": "logic_bench", "figure": "logic.failures", "about": "Logic", "max": 0}]
 
 
 def write(tmp_path, text):
@@ -56,6 +58,8 @@ def test_table_columns(tmp_path):
     assert lines["Offset"][7] == "transistors"
     assert lines["Model code"][3:6] == ("", "1", "")
     assert lines["Model code"][7] == "model against transistors"
+    assert lines["Logic"][3] == "0"
+    assert lines["Logic"][7] == "RTL in Icarus, on the model"
 
 
 def test_missing_corner_fails(tmp_path):

@@ -15,6 +15,8 @@ CORNERS = ["tt", "slow", "fast"]
 RESPONSE_CODES = [0, 32, 63]
 SOURCES = {"schematic": "transistors", "configured": "transistors, core alone",
            "model": "model"}
+# Command benches that simulate no netlist, named by what they run on
+BENCH_SOURCES = {"logic": "RTL in Icarus, on the model", "flow": "routed logic, stock flow"}
 
 
 class DatasheetError(Exception):
@@ -100,8 +102,11 @@ def table_lines(rows, values):
             figures = " to ".join(f"{value:.4g}" for value, _, _ in entries)
             other.append(f"{figures} ({where})")
         source = ", ".join(SOURCES.get(netlist, netlist) for netlist in netlists)
-        if source and row.get("figure", "").startswith("model."):
+        bench = row.get("figure", "").split(".")[0]
+        if source and bench == "model":
             source = f"model against {source}"
+        elif source and bench in BENCH_SOURCES:
+            source = BENCH_SOURCES[bench]
         lines.append((row.get("about", row["name"]), limit_text(row), row.get("unit", ""),
                       *cells, "; ".join(other), source or "not measured"))
     return lines
