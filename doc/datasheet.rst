@@ -144,12 +144,12 @@ supply, 1.45 V, mismatch samples) show their figures under Other conditions. The
 other blocks as schematics, "transistors, core alone" the bank bench on the extracted core,
 and "model against transistors" the real-number model, fitted to block runs at the corner,
 against the macro's tuning on transistors in the same run. Every figure comes from the CI run
-of commit 62c7772 (``.ci/run`` on a clean clone with an empty HOME).
+of commit dd87065 (``.ci/run`` on a clean clone with an empty HOME).
 
 .. include:: datasheet_figures.rst
 
 The tuned cutoff error at each corner, nominal and with five mismatch samples, is shown
-below (CI run of commit 62c7772).
+below (CI run of commit dd87065).
 
 .. image:: cutoff_error.png
 

@@ -1,4 +1,4 @@
-.. Written by tools/datasheet_plots.py from the CI run of commit 62c7772. Do not edit.
+.. Written by tools/datasheet_plots.py from the CI run of commit dd87065. Do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -247,8 +247,8 @@
      - at least -1.5, at most 1.5
      - ns
      - 0.007
-     - 0.631
-     - -0.309
+     - 0.63
+     - -0.308
      - 
      - transistors
    * - Comparator delay shift with both supplies at 1.45 V
@@ -267,12 +267,12 @@
      - 
      - -1.108 to 1.248 (tt, 3sigma of 30 samples)
      - transistors
-   * - Change of vhalf from the discharge release to the crossing, after the 4 us settle (DR9)
+   * - Change of vhalf from the release to the crossing in the first deciding period, after the 4 us settle (DR9)
      - at most 1
      - mV
      - 0.2442
      - 0.3107
-     - 0.2629
+     - 0.051
      - 
      - transistors
    * - Change of vhalf over a charge phase with both supplies at 1.45 V

@@ -37,7 +37,7 @@ seven periods of 625 ns (one reference period of discharge and four of charge ea
 
 The tables below are the specification tables that `.ci/run` (`make check`) wrote to
 `build/signoff/orchid_tune/spec/table.md` and `build/signoff/rbank_core/spec/table.md` on a
-clean clone of commit 62c7772 with an empty HOME; the whole run took 27 minutes on 8 cores.
+clean clone of commit dd87065 with an empty HOME; the whole run took 33 minutes on 8 cores.
 Every analog figure comes from transistor-level ngspice runs at the corners tt (1.8 V, 27 C),
 slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C), with five
 mismatch samples at each corner for the cutoff. The benches of the macro simulate the drawn
@@ -81,10 +81,10 @@ figures with the operation, the drift and the open items.
 | Rises of ready over the run with pd raised for 1 us in the third SAR period: one complete tuning | at least 1, at most 1 | 1 |  | tt pulse=1 | 1 | 1 | met on the schematic |
 | Replica crossing time times lpf cutoff over all 64 codes, peak to peak, -3 dB from DC (DR4) | at most 0.6 | 1.5291 | % | tt | 1.5291 | 1.5291 | missed on the schematic |
 | Replica crossing time times lpf cutoff, capacitors scaled to 1 MHz at each code, peak to peak (L7, L8) | at most 0.6 | 0.4112 | % | tt use=1 | 0.4112 | 0.4112 | met on the schematic |
-| Comparator delay on the replica ramp, on the bias block's current, shift from its typical value (DR3) | at least -1.5, at most 1.5 | 0.631 | ns | slow | -0.309 | 0.631 | met on the schematic |
+| Comparator delay on the replica ramp, on the bias block's current, shift from its typical value (DR3) | at least -1.5, at most 1.5 | 0.63 | ns | slow | -0.308 | 0.63 | met on the schematic |
 | Comparator delay shift with both supplies at 1.45 V | at least -1.5, at most 1.5 | 1.006 | ns | slow vdd=1.45 vddd=1.45 | 1.006 | 1.006 | met on the schematic |
 | Comparator input offset, 3 sigma on both sides of the mean (DR3) | at least -1.5, at most 1.5 | 1.2485 | mV | tt, 3sigma of 30 samples | -1.1077 | 1.2485 | met on the schematic |
-| Change of vhalf from the discharge release to the crossing, after the 4 us settle (DR9) | at most 1 | 0.3107 | mV | slow | 0.2442 | 0.3107 | met on the schematic |
+| Change of vhalf from the release to the crossing in the first deciding period, after the 4 us settle (DR9) | at most 1 | 0.3107 | mV | slow | 0.051 | 0.3107 | met on the schematic |
 | Change of vhalf over a charge phase with both supplies at 1.45 V | at most 1 | 0.3853 | mV | slow vdd=1.45 vddd=1.45 | 0.3853 | 0.3853 | met on the schematic |
 | Power while tuning, both supplies, no limit at slow and fast | no limit | 2.7443 | mW | tt | 1.8756 | 4.0933 | measured on the schematic (stretch) |
 | Power after ready, both supplies, no limit at slow and fast | no limit | 1.5291 | mW | tt | 0.93812 | 2.48 | measured on the schematic (stretch) |
