@@ -57,56 +57,56 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - tune
      - function_typical
      - slow_hot
-     - 0.4322
+     - 0.4317
      - at least -3, at most 3 %
      - met
    * - slow_hot
      - tune
      - function
      - slow_hot
-     - 0.4322
+     - 0.4317
      - at least -3, at most 3 %
      - met
    * - slow_hot
      - tune
      - wakeup
      - slow_hot
-     - 12
+     - 12.13
      - at most 20 us
      - met
    * - slow_hot
      - loop
      - pm_filter
      - slow_hot
-     - 66.01
+     - 64.04
      - at least 55 deg
      - met
    * - slow_hot
      - loop
      - pm_cmfb
      - slow_hot
-     - 62.87
+     - 60.57
      - at least 50 deg
      - met
    * - slow_hot
      - tune
      - power_active
      - slow_hot
-     - 2.661
+     - 2.636
      - at most 3 mW
      - met
    * - slow_hot
      - standby
      - idd_powerdown
      - slow_hot
-     - 0.03645
+     - 0.03598
      - at most 2 uA
      - met
    * - slow_hot
      - startup
      - bias_startup
      - slow_hot
-     - 0.5289
+     - 3.463
      - at most 20 us
      - met
    * - slow_hot
@@ -124,80 +124,115 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - at most 1.2 %
      - met
    * - slow_hot
+     - tune
+     - pd_pulse_cutoff
+     - slow_hot pulse=1
+     - 0.4317
+     - at least -3, at most 3 %
+     - met
+   * - slow_hot
+     - tune
+     - pd_pulse_ready
+     - slow_hot pulse=1
+     - 1
+     - at least 1, at most 1
+     - met
+   * - slow_hot
      - compare
      - compare_delay_shift
      - slow_hot
-     - 0.687
+     - 0.676
      - at least -1.5, at most 1.5 ns
      - met
    * - slow_hot
      - compare
      - compare_kick
      - slow_hot
-     - 0.0852
+     - 0.2918
      - at most 1 mV
+     - met
+   * - slow_hot
+     - tune
+     - power_tuning
+     - slow_hot
+     - 2.636
+     - 
+     - met (stretch)
+   * - slow_hot
+     - tune
+     - power_ready
+     - slow_hot
+     - 1.575
+     - 
+     - met (stretch)
+   * - slow_hot
+     - startup
+     - dip_bias_ok
+     - slow_hot
+     - 0
+     - at most 0
      - met
    * - slow_hot
      - opamp_start
      - opamp_start
      - slow_hot
-     - 0.2018
+     - 0.2077
      - at most 3 us
      - met
    * - fast_hot_low
      - tune
      - function_typical
      - fast_hot_low
-     - 0.2281
+     - 0.2277
      - at least -3, at most 3 %
      - met
    * - fast_hot_low
      - tune
      - function
      - fast_hot_low
-     - 0.2281
+     - 0.2277
      - at least -3, at most 3 %
      - met
    * - fast_hot_low
      - tune
      - wakeup
      - fast_hot_low
-     - 11.88
+     - 12.13
      - at most 20 us
      - met
    * - fast_hot_low
      - loop
      - pm_filter
      - fast_hot_low
-     - 66.8
+     - 64.73
      - at least 55 deg
      - met
    * - fast_hot_low
      - loop
      - pm_cmfb
      - fast_hot_low
-     - 64.68
+     - 62.39
      - at least 50 deg
      - met
    * - fast_hot_low
      - tune
      - power_active
      - fast_hot_low
-     - 2.639
+     - 2.615
      - at most 3 mW
      - met
    * - fast_hot_low
      - standby
      - idd_powerdown
      - fast_hot_low
-     - 0.4336
+     - 0.4359
      - at most 2 uA
      - met
    * - fast_hot_low
      - startup
      - bias_startup
      - fast_hot_low
-     - 0.4344
+     - 3.444
      - at most 20 us
      - met
    * - fast_hot_low
@@ -215,80 +250,115 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - at most 1.2 %
      - met
    * - fast_hot_low
+     - tune
+     - pd_pulse_cutoff
+     - fast_hot_low pulse=1
+     - 0.2277
+     - at least -3, at most 3 %
+     - met
+   * - fast_hot_low
+     - tune
+     - pd_pulse_ready
+     - fast_hot_low pulse=1
+     - 1
+     - at least 1, at most 1
+     - met
+   * - fast_hot_low
      - compare
      - compare_delay_shift
      - fast_hot_low
-     - 0.706
+     - 0.714
      - at least -1.5, at most 1.5 ns
      - met
    * - fast_hot_low
      - compare
      - compare_kick
      - fast_hot_low
-     - 0.1183
+     - 0.342
      - at most 1 mV
+     - met
+   * - fast_hot_low
+     - tune
+     - power_tuning
+     - fast_hot_low
+     - 2.615
+     - 
+     - met (stretch)
+   * - fast_hot_low
+     - tune
+     - power_ready
+     - fast_hot_low
+     - 1.558
+     - 
+     - met (stretch)
+   * - fast_hot_low
+     - startup
+     - dip_bias_ok
+     - fast_hot_low
+     - 0
+     - at most 0
      - met
    * - fast_hot_low
      - opamp_start
      - opamp_start
      - fast_hot_low
-     - 0.148
+     - 0.1512
      - at most 3 us
      - met
    * - fast_cold_high
      - tune
      - function_typical
      - fast_cold_high
-     - -0.7085
+     - -0.7087
      - at least -3, at most 3 %
      - met
    * - fast_cold_high
      - tune
      - function
      - fast_cold_high
-     - -0.7085
+     - -0.7087
      - at least -3, at most 3 %
      - met
    * - fast_cold_high
      - tune
      - wakeup
      - fast_cold_high
-     - 12
+     - 11.13
      - at most 20 us
      - met
    * - fast_cold_high
      - loop
      - pm_filter
      - fast_cold_high
-     - 67.39
+     - 65.35
      - at least 55 deg
      - met
    * - fast_cold_high
      - loop
      - pm_cmfb
      - fast_cold_high
-     - 66.22
+     - 63.87
      - at least 50 deg
      - met
    * - fast_cold_high
      - tune
      - power_active
      - fast_cold_high
-     - 2.888
+     - 2.842
      - at most 3 mW
      - met
    * - fast_cold_high
      - standby
      - idd_powerdown
      - fast_cold_high
-     - 0.007058
+     - 0.006748
      - at most 2 uA
      - met
    * - fast_cold_high
      - startup
      - bias_startup
      - fast_cold_high
-     - 0.4977
+     - 2.492
      - at most 20 us
      - met
    * - fast_cold_high
@@ -306,24 +376,59 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - at most 1.2 %
      - met
    * - fast_cold_high
+     - tune
+     - pd_pulse_cutoff
+     - fast_cold_high pulse=1
+     - -0.7088
+     - at least -3, at most 3 %
+     - met
+   * - fast_cold_high
+     - tune
+     - pd_pulse_ready
+     - fast_cold_high pulse=1
+     - 1
+     - at least 1, at most 1
+     - met
+   * - fast_cold_high
      - compare
      - compare_delay_shift
      - fast_cold_high
-     - -0.471
+     - -0.468
      - at least -1.5, at most 1.5 ns
      - met
    * - fast_cold_high
      - compare
      - compare_kick
      - fast_cold_high
-     - 0.1368
+     - 0.0924
      - at most 1 mV
+     - met
+   * - fast_cold_high
+     - tune
+     - power_tuning
+     - fast_cold_high
+     - 2.842
+     - 
+     - met (stretch)
+   * - fast_cold_high
+     - tune
+     - power_ready
+     - fast_cold_high
+     - 1.471
+     - 
+     - met (stretch)
+   * - fast_cold_high
+     - startup
+     - dip_bias_ok
+     - fast_cold_high
+     - 0
+     - at most 0
      - met
    * - fast_cold_high
      - opamp_start
      - opamp_start
      - fast_cold_high
-     - 0.1485
+     - 0.138
      - at most 3 us
      - met
    * - passives_high
@@ -344,42 +449,42 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - tune
      - wakeup
      - passives_high
-     - 12
+     - 11.5
      - at most 20 us
      - met
    * - passives_high
      - loop
      - pm_filter
      - passives_high
-     - 70.1
+     - 68.02
      - at least 55 deg
      - met
    * - passives_high
      - loop
      - pm_cmfb
      - passives_high
-     - 68.21
+     - 65.86
      - at least 50 deg
      - met
    * - passives_high
      - tune
      - power_active
      - passives_high
-     - 3.19
+     - 3.158
      - at most 3 mW
      - missed
    * - passives_high
      - standby
      - idd_powerdown
      - passives_high
-     - 0.8016
+     - 0.8037
      - at most 2 uA
      - met
    * - passives_high
      - startup
      - bias_startup
      - passives_high
-     - 0.5503
+     - 2.848
      - at most 20 us
      - met
    * - passives_high
@@ -397,80 +502,115 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - at most 1.2 %
      - met
    * - passives_high
+     - tune
+     - pd_pulse_cutoff
+     - passives_high pulse=1
+     - -6.637
+     - at least -3, at most 3 %
+     - missed
+   * - passives_high
+     - tune
+     - pd_pulse_ready
+     - passives_high pulse=1
+     - 1
+     - at least 1, at most 1
+     - met
+   * - passives_high
      - compare
      - compare_delay_shift
      - passives_high
-     - 1.553
+     - 1.56
      - at least -1.5, at most 1.5 ns
      - missed
    * - passives_high
      - compare
      - compare_kick
      - passives_high
-     - 0.0295
+     - 0.6237
      - at most 1 mV
+     - met
+   * - passives_high
+     - tune
+     - power_tuning
+     - passives_high
+     - 3.158
+     - 
+     - met (stretch)
+   * - passives_high
+     - tune
+     - power_ready
+     - passives_high
+     - 1.783
+     - 
+     - met (stretch)
+   * - passives_high
+     - startup
+     - dip_bias_ok
+     - passives_high
+     - 0
+     - at most 0
      - met
    * - passives_high
      - opamp_start
      - opamp_start
      - passives_high
-     - 0.1233
+     - 0.1219
      - at most 3 us
      - met
    * - passives_low
      - tune
      - function_typical
      - passives_low
-     - 5.718
+     - 5.717
      - at least -3, at most 3 %
      - missed
    * - passives_low
      - tune
      - function
      - passives_low
-     - 5.718
+     - 5.717
      - at least -3, at most 3 %
      - missed
    * - passives_low
      - tune
      - wakeup
      - passives_low
-     - 12
+     - 11.25
      - at most 20 us
      - met
    * - passives_low
      - loop
      - pm_filter
      - passives_low
-     - 62.5
+     - 60.67
      - at least 55 deg
      - met
    * - passives_low
      - loop
      - pm_cmfb
      - passives_low
-     - 58.95
+     - 56.64
      - at least 50 deg
      - met
    * - passives_low
      - tune
      - power_active
      - passives_low
-     - 2.436
+     - 2.39
      - at most 3 mW
      - met
    * - passives_low
      - standby
      - idd_powerdown
      - passives_low
-     - 0.003567
+     - 0.003572
      - at most 2 uA
      - met
    * - passives_low
      - startup
      - bias_startup
      - passives_low
-     - 0.5499
+     - 2.525
      - at most 20 us
      - met
    * - passives_low
@@ -488,80 +628,115 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - at most 1.2 %
      - met
    * - passives_low
+     - tune
+     - pd_pulse_cutoff
+     - passives_low pulse=1
+     - 5.717
+     - at least -3, at most 3 %
+     - missed
+   * - passives_low
+     - tune
+     - pd_pulse_ready
+     - passives_low pulse=1
+     - 1
+     - at least 1, at most 1
+     - met
+   * - passives_low
      - compare
      - compare_delay_shift
      - passives_low
-     - -1.009
+     - -1.006
      - at least -1.5, at most 1.5 ns
      - met
    * - passives_low
      - compare
      - compare_kick
      - passives_low
-     - 0.3511
+     - 2.181
      - at most 1 mV
+     - missed
+   * - passives_low
+     - tune
+     - power_tuning
+     - passives_low
+     - 2.39
+     - 
+     - met (stretch)
+   * - passives_low
+     - tune
+     - power_ready
+     - passives_low
+     - 1.312
+     - 
+     - met (stretch)
+   * - passives_low
+     - startup
+     - dip_bias_ok
+     - passives_low
+     - 0
+     - at most 0
      - met
    * - passives_low
      - opamp_start
      - opamp_start
      - passives_low
-     - 0.2825
+     - 0.2738
      - at most 3 us
      - met
    * - analog_high
      - tune
      - function_typical
      - analog_high
-     - -0.0988
+     - -0.099
      - at least -3, at most 3 %
      - met
    * - analog_high
      - tune
      - function
      - analog_high
-     - -0.0988
+     - -0.099
      - at least -3, at most 3 %
      - met
    * - analog_high
      - tune
      - wakeup
      - analog_high
-     - 12
+     - 11.63
      - at most 20 us
      - met
    * - analog_high
      - loop
      - pm_filter
      - analog_high
-     - 66.44
+     - 64.34
      - at least 55 deg
      - met
    * - analog_high
      - loop
      - pm_cmfb
      - analog_high
-     - 65.25
+     - 62.79
      - at least 50 deg
      - met
    * - analog_high
      - tune
      - power_active
      - analog_high
-     - 3.242
+     - 3.198
      - at most 3 mW
      - missed
    * - analog_high
      - standby
      - idd_powerdown
      - analog_high
-     - 0.0117
+     - 0.011
      - at most 2 uA
      - met
    * - analog_high
      - startup
      - bias_startup
      - analog_high
-     - 0.5103
+     - 2.384
      - at most 20 us
      - met
    * - analog_high
@@ -579,38 +754,73 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - at most 1.2 %
      - met
    * - analog_high
+     - tune
+     - pd_pulse_cutoff
+     - analog_high pulse=1
+     - -0.0991
+     - at least -3, at most 3 %
+     - met
+   * - analog_high
+     - tune
+     - pd_pulse_ready
+     - analog_high pulse=1
+     - 1
+     - at least 1, at most 1
+     - met
+   * - analog_high
      - compare
      - compare_delay_shift
      - analog_high
-     - -0.049
+     - -0.043
      - at least -1.5, at most 1.5 ns
      - met
    * - analog_high
      - compare
      - compare_kick
      - analog_high
-     - 0.0616
+     - 0.223
      - at most 1 mV
+     - met
+   * - analog_high
+     - tune
+     - power_tuning
+     - analog_high
+     - 3.198
+     - 
+     - met (stretch)
+   * - analog_high
+     - tune
+     - power_ready
+     - analog_high
+     - 1.761
+     - 
+     - met (stretch)
+   * - analog_high
+     - startup
+     - dip_bias_ok
+     - analog_high
+     - 0
+     - at most 0
      - met
    * - analog_high
      - opamp_start
      - opamp_start
      - analog_high
-     - 0.1478
+     - 0.1444
      - at most 3 us
      - met
    * - logic_high
      - tune
      - function_typical
      - logic_high
-     - -0.1732
+     - -0.1736
      - at least -3, at most 3 %
      - met
    * - logic_high
      - tune
      - function
      - logic_high
-     - -0.1732
+     - -0.1736
      - at least -3, at most 3 %
      - met
    * - logic_high
@@ -624,35 +834,35 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - loop
      - pm_filter
      - logic_high
-     - 66.23
+     - 64.24
      - at least 55 deg
      - met
    * - logic_high
      - loop
      - pm_cmfb
      - logic_high
-     - 63.03
+     - 60.75
      - at least 50 deg
      - met
    * - logic_high
      - tune
      - power_active
      - logic_high
-     - 2.348
+     - 2.32
      - at most 3 mW
      - met
    * - logic_high
      - standby
      - idd_powerdown
      - logic_high
-     - 0.008552
+     - 0.008039
      - at most 2 uA
      - met
    * - logic_high
      - startup
      - bias_startup
      - logic_high
-     - 0.5191
+     - 3.266
      - at most 20 us
      - met
    * - logic_high
@@ -670,23 +880,58 @@ Each figure below is the row's figure at the case, judged against the row's limi
      - at most 1.2 %
      - met
    * - logic_high
+     - tune
+     - pd_pulse_cutoff
+     - logic_high pulse=1
+     - -0.1737
+     - at least -3, at most 3 %
+     - met
+   * - logic_high
+     - tune
+     - pd_pulse_ready
+     - logic_high pulse=1
+     - 1
+     - at least 1, at most 1
+     - met
+   * - logic_high
      - compare
      - compare_delay_shift
      - logic_high
-     - 0.084
+     - 0.085
      - at least -1.5, at most 1.5 ns
      - met
    * - logic_high
      - compare
      - compare_kick
      - logic_high
-     - 0.1379
+     - 0.0254
      - at most 1 mV
+     - met
+   * - logic_high
+     - tune
+     - power_tuning
+     - logic_high
+     - 2.32
+     - 
+     - met (stretch)
+   * - logic_high
+     - tune
+     - power_ready
+     - logic_high
+     - 1.311
+     - 
+     - met (stretch)
+   * - logic_high
+     - startup
+     - dip_bias_ok
+     - logic_high
+     - 0
+     - at most 0
      - met
    * - logic_high
      - opamp_start
      - opamp_start
      - logic_high
-     - 0.2122
+     - 0.213
      - at most 3 us
      - met

@@ -170,17 +170,20 @@ rises.
 
 The corners of section 4 were crossed once outside CI at slow and hot, fast and hot at low
 supply, fast and cold at high supply, both passive extremes against the transistors, and
-the two supplies apart (orchid_tune crossings, run by ``make crossings`` on commit
-5794009). Every block worked at every case, and every row held except those below. The
-comparator's delay shift read 1.55 ns against 1.5 ns at the high passive extreme, on the
-compare bench's fixed code 7, whose ramp there crosses at 835 ns instead of near 490 ns. The
-tuning at that case ends on code 63, because even the fastest ramp crosses after the sample,
-so the cutoff there is set by the end of the code's range, not by the delay. The cutoff stayed within 0.71 %
-wherever the RC product lies inside the code's range. The two passive extremes need RC products of 1.34
-and 0.73, beyond the range of a 6-bit code with 1.2 % steps (1.756), so the code saturates
-and the cutoff misses by -6.64 % (res and cap high, ff, 1.98 V, 105 C) and +5.72 % (res and
-cap low, ss, 1.62 V, -40 C). Active power reads 3.19 mW and 3.24 mW at the cases with vdda
-at 1.98 V, against a limit of 3 mW that the specification gives at typical only.
+the two supplies apart (orchid_tune crossings, run by ``make crossings`` on the clean clone
+of commit dd87065 after its CI run). Every block worked at every case, and every row held
+except those below. The two passive extremes need RC products of 1.34 and 0.73, beyond the
+range of a 6-bit code with 1.2 % steps (1.756), so the code saturates and the cutoff misses
+by -6.64 % (res and cap high, ff, 1.98 V, 105 C) and +5.72 % (res and cap low, ss, 1.62 V,
+-40 C). At the high extreme the comparator's delay shift read 1.56 ns against 1.5 ns, on the
+compare bench's fixed code 7, whose ramp there crosses at 835 ns instead of near 490 ns. At
+the low extreme vhalf moved by 2.18 mV against 1.0 mV, on the fixed code 53, whose ramp
+crosses at 292 ns, so the replica stands far above vhalf when the one-period discharge
+starts and the comparator's gate charge has not left vhalf by the release. In the search
+at either extreme every ramp crosses far from the sample edge, so neither figure moves a
+decision there, and the cutoff is set by the end of the code's range. Active power reads
+3.16 mW and 3.20 mW at the cases with vdda at 1.98 V, against a limit of 3 mW that the
+specification gives at typical only.
 
 6. Drift and retune interval
 ============================
@@ -302,15 +305,15 @@ the 6-bit code (the crossings), or is a block or mode not built yet.
      - A retune moves the filter's banks through the search, and a stuck comparator
        ends the search at a range end without a flag.
    * - Crossing passives_high (ff, 1.98 V, 105 C, res and cap high)
-     - cutoff -6.64 % at code 63, 3.19 mW
+     - cutoff -6.64 % at code 63, delay shift 1.56 ns, 3.16 mW
      - ±3 %, 3 mW at typical
      - The RC product of 1.34 lies beyond the code's range (design review, case L10).
    * - Crossing passives_low (ss, 1.62 V, -40 C, res and cap low)
-     - cutoff +5.72 % at code 0
+     - cutoff +5.72 % at code 0, vhalf kick 2.18 mV
      - ±3 %
      - The RC product of 0.73 lies beyond the code's range.
    * - Crossing analog_high (tt, vdda 1.98 V, vddd 1.62 V)
-     - 3.24 mW
+     - 3.20 mW
      - 3 mW at typical
      - Active power grows with vdda. The specification gives the power limit at typical
        only, and the crossing's other rows hold.

@@ -341,6 +341,18 @@ the replica's switches, whose channel starts at 0 V, tracked the filter's no lon
 drivers of every line that reaches an analog block (code lines, discharge, enable and pd)
 now run from vdda, and the same case tunes to code 29 with the cutoff 0.10 % low.
 
+8.2 Kick at the low passive extreme after the one-period discharge
+------------------------------------------------------------------
+
+With one reference period of discharge, the compare bench at the crossing case
+passives_low (ss, 1.62 V, -40 C, res and cap low, ``make crossings`` on commit dd87065)
+moved vhalf by 2.18 mV against 1.0 mV, where the four-period discharge had held the row.
+The bench's fixed code 53 crosses there at 292 ns, so the replica stands far above vhalf
+when the discharge starts, the input device on vhalf turns fully on, and the dip it leaves
+is not gone by the release. In the search at that case every ramp crosses long before the
+sample edge and the code ends at 0 whatever the threshold, so no decision moves. The case
+stays listed with the saturated code.
+
 9. Comparator on the bias block
 ===============================
 
