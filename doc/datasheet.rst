@@ -142,8 +142,9 @@ its limit and its figure at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R an
 supply, 1.45 V, mismatch samples) show their figures under Other conditions. The source
 "transistors" means ngspice runs of the macro on the drawn and extracted rbank_core with the
 other blocks as schematics, "transistors, core alone" the bank bench on the extracted core,
-and "model against transistors" the real-number model, fitted to block runs at the corner,
-against the macro's tuning on transistors in the same run. Every figure comes from the CI run
+"model against transistors" the real-number model, fitted to block runs at the corner,
+against the macro's tuning on transistors in the same run, "RTL in Icarus, on the model" the
+logic bench, and "routed logic, stock flow" the flow bench of tune_ctrl. Every figure comes from the CI run
 of commit dd87065 (``.ci/run`` on a clean clone with an empty HOME).
 
 .. include:: datasheet_figures.rst
