@@ -25,7 +25,7 @@
 .param t_tri      = {t_enable + 1u}
 .param t_tri_end  = {t_tri + 2u}
 .csparam t_enable={t_enable} t_dis={t_dis} t_release={t_release} t_end={t_end}
-.csparam t_dis2={t_dis2} t_release2={t_release2}
+.csparam t_dis2={t_dis2}
 .csparam t_tri={t_tri} t_tri_end={t_tri_end} vlogic={vdd}
 
 * ------------------------------------------------------------------------

@@ -8,13 +8,13 @@ module logic_tb;
     // --------------------------------------------------------------------
     // stimulus and device
     // --------------------------------------------------------------------
-    localparam real PERIOD_NS        = 125.0;
-    localparam real WINDOW_NS        = 500.0;
-    localparam real DISCHARGE_NS     = 125.0;
+    localparam real PERIOD_NS          = 125.0;
+    localparam real WINDOW_NS          = 500.0;
+    localparam real DISCHARGE_NS       = 125.0;
     localparam real FIRST_DISCHARGE_NS = 500.0;
-    localparam real READY_MAX_NS     = 20000.0;
-    localparam real CUTOFF_HZ        = 1.0e6;
-    localparam real CUTOFF_TOLERANCE = 0.03;
+    localparam real READY_MAX_NS       = 20000.0;
+    localparam real CUTOFF_HZ          = 1.0e6;
+    localparam real CUTOFF_TOLERANCE   = 0.03;
 
     logic       clk      = 1'b0;
     logic       clock_on = 1'b1;

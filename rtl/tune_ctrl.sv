@@ -96,7 +96,6 @@ module tune_ctrl (
                         state <= SEARCH;
                         count <= '0;
                         code  <= MID_CODE;
-                        dis   <= 1'b1;
                     end
                 end
 
