@@ -54,8 +54,8 @@ gmid: $(VENV)/ready
 # ------------------------------------------------------------------------
 layout: $(GDS)
 
-$(GDS): tools/layout_rbank.py tools/gen_rbank.py $(VENV)/ready
-	$(PYTHON) tools/layout_rbank.py $@
+$(GDS): layout/rbank_core.py tools/gen_rbank.py $(VENV)/ready
+	$(PYTHON) layout/rbank_core.py $@
 
 # The configuration signs off on the netlist made from this one below, so
 # Magic's own is asked for with that entry emptied.

@@ -247,7 +247,7 @@ error grows by about 0.75 % for each 0.01 of RC product, reaching +6.96 % at 0.7
 8. Layout
 =========
 
-rbank_core is drawn by one gdstk script (tools/layout_rbank.py, ``make layout``) and
+rbank_core is drawn by one gdstk script (layout/rbank_core.py, ``make layout``) and
 extracted with Magic. It holds the six filter banks and the replica bank in five rows of
 res_high_po units (0.35 um by 16.28 um). The rows are mirror-symmetric rather than
 interleaved. In the left half of a row each section placed there has one run of every bank,

@@ -852,7 +852,7 @@ nf + 1 strips of 0.29 um by w/nf (tools/gen_rbank.py), each counted once. The sc
 that each of Magic's dummy fingers carries a whole or a half strip of that size, and fails
 otherwise.
 
-The hand count takes from tools/layout_rbank.py the strips that touch vrep: the source
+The hand count takes from layout/rbank_core.py the strips that touch vrep: the source
 strips of each replica switch cell (nf/2 + 1 of its nf + 1 strips, or one for a single
 finger) and every strip of each dummy cell. The capacitance is that of the vrep devices alone in ngspice with the kit's
 tt models, AC at 1 MHz, code 0 (every replica switch off), and the other nets held at DC,

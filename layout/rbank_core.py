@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------
-# layout_rbank.py    draws the rbank_core array with gdstk
+# rbank_core.py    draws the rbank_core array with gdstk
 # ------------------------------------------------------------------------
 import pathlib
 import sys
 
 import gdstk
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 import gen_rbank as bank  # noqa: E402
 
 # ------------------------------------------------------------------------

@@ -161,7 +161,7 @@ tune_ctrl through d_cosim once and stops with a message where that does not work
 
 ## Netlists that the benches simulate
 
-rbank_core is drawn (`make layout`, tools/layout_rbank.py) and signed off on its own by
+rbank_core is drawn (`make layout`, layout/rbank_core.py) and signed off on its own by
 `signoff/rbank_core.toml`: KLayout's and Magic's DRC, LVS with netgen, and the bank bench on
 Magic's extraction. Every bench of the macro simulates Magic's extraction of the core
 (capacitance only) with three changes from tools/core_netlist.py: the kit's perimeter
