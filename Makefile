@@ -12,10 +12,11 @@ GDS     := build/gds/rbank_core.gds
 MAGIC   := build/extracted/rbank_core.spice
 FRINGE  := build/fringe/ready
 CORNERS := signoff/orchid_tune.toml crossings/crossings.toml
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv rtl preflight layout fringe gmid tune sim track-corners crossings datasheet test logic-test check clean
+.PHONY: all venv rtl preflight layout lef fringe gmid tune sim track-corners crossings datasheet test logic-test check clean
 
-all: rtl layout fringe
+all: rtl layout lef fringe
 
 # ------------------------------------------------------------------------
 # builds
@@ -68,6 +69,28 @@ fringe: $(FRINGE)
 $(FRINGE): $(MAGIC) tools/core_netlist.py $(CORNERS) signoff/*.limits.toml $(VENV)/ready
 	$(PYTHON) tools/core_netlist.py $(MAGIC) 'build/fringe/{corner}/rbank_core_extracted.spice' $(CORNERS)
 	touch $@
+
+# ------------------------------------------------------------------------
+# LEF views of the drawn blocks
+# ------------------------------------------------------------------------
+BLOCKS   := rbank_core cap_core
+LEF      := $(BLOCKS:%=build/lef/%.lef)
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# pin directions and uses, every other port inout and analog
+rbank_core_PINS := -input "c0 c1 c2 c3 c4 c5 cb0 cb1 cb2 cb3 cb4 cb5" -power vdd -ground vss
+cap_core_PINS   := -ground vss
+
+lef: $(LEF)
+
+build/lef/rbank_core.lef: spice/rbank.spice
+build/lef/cap_core.lef:   spice/cap_core.spice
+
+$(LEF): build/lef/%.lef: build/gds/%.gds tools/lef_write.tcl
+	mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) tools/lef_write.tcl $* $< \
+	  $(filter %.spice,$^) $@ $($*_PINS) < /dev/null > build/lef/$*.log 2>&1 || \
+	  { cat build/lef/$*.log; exit 1; }
 
 # picture of the core for the datasheet, drawn by KLayout's own Python
 PYTHON_EXE ?= python3
@@ -134,7 +157,7 @@ logic-test:
 	python3 tools/logic_bench.py --strict --out build/logic
 
 # Both configurations run, and a failure of the first does not hide the second.
-check: preflight fringe test
+check: preflight fringe lef test
 	status=0; \
 	signoff run signoff/rbank_core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
