@@ -6,55 +6,28 @@
 crashbackups stop
 drc off
 
-proc fail {message} {
-    puts stderr "lef_write: $message"
-    exit 1
-}
-
-# ------------------------------------------------------------------------
-# arguments
-# ------------------------------------------------------------------------
-set arguments [lrange $argv [expr {[lsearch -exact $argv [info script]] + 1}] end]
-if {[llength $arguments] < 4 || [llength $arguments] % 2} {
-    fail "expected CELL GDS SCHEMATIC LEF and option pairs, got: $arguments"
-}
-lassign $arguments cell gds schematic lef
-array set role {-input {} -power {} -ground {}}
-foreach {option nets} [lrange $arguments 4 end] {
-    if {![info exists role($option)]} { fail "unknown option $option" }
-    set role($option) $nets
-}
-
 # ------------------------------------------------------------------------
 # ports of the schematic
 # ------------------------------------------------------------------------
-set file [open $schematic]
-set text [regsub -all {\n\+} [read $file] " "]
-close $file
-if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $text -> header]} {
-    fail "$schematic holds no .subckt $cell"
-}
-set ports [lsearch -all -inline -not [regexp -all -inline {\S+} $header] *=*]
-foreach option [array names role] {
-    foreach net $role($option) {
-        if {$net ni $ports} { fail "$option $net is no port of $cell in $schematic" }
+proc schematic_ports {schematic cell} {
+    set file [open $schematic]
+    set text [regsub -all {\n\+} [read $file] " "]
+    close $file
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $text -> header]} {
+        error "$schematic holds no .subckt $cell"
     }
+    return [lsearch -all -inline -not [regexp -all -inline {\S+} $header] *=*]
 }
 
-if {[catch {
-    # --------------------------------------------------------------------
-    # layout
-    # --------------------------------------------------------------------
-    gds read $gds
-    if {[cellname list exists $cell] eq 0} { error "$gds holds no cell $cell" }
-    load $cell
-    select top cell
+# ------------------------------------------------------------------------
+# ports of the layout
+# ------------------------------------------------------------------------
+# The labels come in as ports numbered in the order of the GDS. They are
+# renumbered in the schematic's order after a first pass that moves every
+# index out of the way, because two ports that share an index are written
+# as one pin.
+proc number_ports {cell ports} {
     port makeall
-
-    # Each label becomes a port on reading, and Magic numbers them from 2
-    # in the order of the GDS, so they are renumbered in the schematic's
-    # order. The first pass moves every index out of the way, because two
-    # ports that share an index are written as one pin.
     set labelled {}
     for {set index [port first]} {$index >= 0} {set index [port $index next]} {
         lappend labelled [port $index name]
@@ -64,14 +37,40 @@ if {[catch {
     if {[llength $missing] || [llength $extra]} {
         error "ports of $cell differ, not labelled: {$missing}, not in the schematic: {$extra}"
     }
+
     set offset [expr {[port last] + 1}]
     foreach net $ports { port $net index [incr offset] }
     set index 0
     foreach net $ports { port $net index [incr index] }
+}
 
-    # --------------------------------------------------------------------
+proc write_lef {arguments} {
+    if {[llength $arguments] < 4 || [llength $arguments] % 2} {
+        error "expected CELL GDS SCHEMATIC LEF and option pairs, got: $arguments"
+    }
+    lassign $arguments cell gds schematic lef
+    array set role {-input {} -power {} -ground {}}
+    foreach {option nets} [lrange $arguments 4 end] {
+        if {![info exists role($option)]} { error "unknown option $option" }
+        set role($option) $nets
+    }
+
+    set ports [schematic_ports $schematic $cell]
+    foreach option [array names role] {
+        foreach net $role($option) {
+            if {$net ni $ports} { error "$option $net is no port of $cell in $schematic" }
+        }
+    }
+
+    # layout
+    if {![file readable $gds]} { error "no GDS $gds" }
+    gds read $gds
+    if {[cellname list exists $cell] eq 0} { error "$gds holds no cell $cell" }
+    load $cell
+    select top cell
+    number_ports $cell $ports
+
     # directions and uses
-    # --------------------------------------------------------------------
     foreach net $ports {
         if {$net in $role(-input)} {
             port $net class input
@@ -88,16 +87,22 @@ if {[catch {
         }
     }
 
-    # --------------------------------------------------------------------
     # abstract
-    # --------------------------------------------------------------------
-    # -hide covers every shape that is not a pin with obstructions, so the
-    # router sees no inner wire as a place to connect.
     file mkdir [file dirname $lef]
     file delete $lef
     lef write $lef -hide
     if {![file exists $lef]} { error "Magic wrote no $lef" }
-} problem]} {
-    fail $problem
+}
+
+# ------------------------------------------------------------------------
+# main
+# ------------------------------------------------------------------------
+# A Tcl error in a script that Magic loads from its command line is
+# printed and then ignored, with exit status 0, so every error is caught
+# here and ends Magic with status 1.
+set arguments [lrange $argv [expr {[lsearch -exact $argv [info script]] + 1}] end]
+if {[catch {write_lef $arguments} problem]} {
+    puts stderr "lef_write: $problem"
+    exit 1
 }
 quit -noprompt

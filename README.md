@@ -162,8 +162,8 @@ tune_ctrl through d_cosim once and stops with a message where that does not work
 ## Netlists that the benches simulate
 
 rbank_core is drawn (`make layout`, layout/rbank_core.py) and signed off on its own by
-`signoff/rbank_core.toml`: KLayout's and Magic's DRC, LVS with netgen, and the bank bench on
-Magic's extraction. Every bench of the macro simulates Magic's extraction of the core
+`signoff/rbank_core.toml`: KLayout's and Magic's DRC, LVS with netgen, its LEF abstract,
+and the bank bench on Magic's extraction. Every bench of the macro simulates Magic's extraction of the core
 (capacitance only) with three changes from tools/core_netlist.py: the kit's perimeter
 capacitance of res_high_po, which neither the kit's simulation model nor Magic's
 extraction carries, is added at each corner's res/cap setting; the switch fingers are merged
@@ -185,6 +185,20 @@ the middle of the top row, up to three pitches off the axis. Each row ends in tw
 units and a substrate tie, and each section's switch (an lvt nfet under a pfet, with
 aligned fingers) sits at the end of its row. Ports run up met1 trunks at the left edge,
 labelled in the top cell.
+
+`make lef` writes the LEF abstract of each drawn block (build/lef/CELL.lef) from its GDS
+with Magic's `lef write -hide` (tools/lef_write.tcl). Each labelled port becomes a pin on
+its drawn pin shape, in the schematic's port order, and every other shape lies under an
+obstruction. Pins take the directions and uses below.
+
+| Block | Pins | Direction | Use |
+|---|---|---|---|
+| rbank_core | c0 to c5, cb0 to cb5 | input | signal |
+| rbank_core | vdd | inout | power |
+| rbank_core, cap_core | vss | inout | ground |
+| rbank_core, cap_core | every other port | inout | analog |
+
+The lef check of each block's configuration judges the abstract against the layout.
 
 ![rbank_core](doc/rbank_core_layout.png)
 
