@@ -916,3 +916,41 @@ search ran again after pd fell at 9.44 us, and ready rose once, at 18.63 us (9.1
 the pulse), on code 29 with a cutoff error of -0.1286 %. The nominal case of the same deck
 gave -0.1285 % and 9.25 us, as before the change. A copy of the deck with the pulse at 12 us,
 after ready, counted two rises and missed the row (exit status 1).
+
+17. LEF views
+=============
+
+``make lef`` runs Magic on tools/lef_write.tcl once for each drawn block. The runs below
+were made from the project's root, either with make or in the form
+``magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+tools/lef_write.tcl CELL GDS SCHEMATIC LEF OPTIONS``. The fixes of 17.1 and 17.3 are in
+commit aab4215, and that of 17.2 is in commit ea5b762.
+
+17.1 Cell test read as a boolean
+--------------------------------
+
+The first run of the script on rbank_core (build/gds/rbank_core.gds, spice/rbank.spice and
+the options of the Makefile) stopped with ``expected boolean value but got
+"rbank_core"``, because Magic's ``cellname list exists`` returns the cell's name, or 0 for a
+missing cell. The script now compares the answer with 0.
+
+17.2 Tcl errors ignored by Magic
+--------------------------------
+
+A run with a schematic path that did not exist printed ``Error parsing
+"tools/lef_write.tcl": couldn't open ...`` and ended with exit status 0, because Magic prints
+an error in a script loaded from its command line and goes on. The open stood outside the
+script's only ``catch``. The whole script now runs inside one ``catch`` that ends Magic with
+status 1. Runs with a missing schematic, a schematic without the cell, a port missing from
+either side, an unknown option, a pin role on a net that is no port, a missing GDS and a GDS
+without the cell each end with status 1 and a message, and no LEF is written.
+
+17.3 Block without a GDS passed over
+------------------------------------
+
+The first rule was a pattern rule, ``build/lef/%.lef: build/gds/%.gds``, with the schematic
+added by a line of its own for each block. In a tree without build/gds/cap_core.gds,
+``make -n lef`` printed ``Nothing to be done for 'lef'`` with exit status 0, because the
+pattern did not apply and the schematic's line counted as a rule without a recipe. The rule
+is now a static pattern rule over the listed blocks, and the same command stops with
+``No rule to make target 'build/gds/cap_core.gds'`` (exit status 2).
