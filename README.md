@@ -163,10 +163,10 @@ tune_ctrl through d_cosim once and stops with a message where that does not work
 
 rbank_core is drawn (`make layout`, layout/rbank_core.py) and signed off on its own by
 `signoff/rbank_core.toml`: KLayout's and Magic's DRC, LVS with netgen, its LEF abstract,
-and the bank bench on Magic's extraction. Every bench of the macro simulates Magic's extraction of the core
-(capacitance only) with three changes from tools/core_netlist.py: the kit's perimeter
-capacitance of res_high_po, which neither the kit's simulation model nor Magic's
-extraction carries, is added at each corner's res/cap setting; the switch fingers are merged
+and the bank bench on Magic's extraction. Every bench of the macro simulates Magic's
+extraction of the core (capacitance only) with three changes from tools/core_netlist.py:
+the kit's perimeter capacitance of res_high_po, which neither the kit's simulation model
+nor Magic's extraction carries, is added at each corner's res/cap setting; the switch fingers are merged
 into one device each, as LVS merges them; and the dummy channels on vrep, whose drain and
 source share that net, take their junction areas from their drawn strips, each counted once,
 where Magic gives one finger the whole net's area. The other blocks are simulated as their schematics under
@@ -186,6 +186,8 @@ units and a substrate tie, and each section's switch (an lvt nfet under a pfet, 
 aligned fingers) sits at the end of its row. Ports run up met1 trunks at the left edge,
 labelled in the top cell.
 
+![rbank_core](doc/rbank_core_layout.png)
+
 `make lef` writes the LEF abstract of each drawn block (build/lef/CELL.lef) from its GDS
 with Magic's `lef write -hide` (tools/lef_write.tcl). Each labelled port becomes a pin on
 its drawn pin shape, in the schematic's port order, and every other shape lies under an
@@ -200,8 +202,6 @@ obstruction. Pins take the directions and uses below.
 
 The lef check of each block's configuration judges the abstract against the layout.
 
-![rbank_core](doc/rbank_core_layout.png)
-
 ## Layout of the repository
 
 | Folder | Contents |
@@ -211,7 +211,7 @@ The lef check of each block's configuration judges the abstract against the layo
 | model/ | real-number SystemVerilog model of the bank, replica, comparator and biquad around tune_ctrl |
 | flow/ | the stock OpenROAD flow's configuration and constraints for tune_ctrl |
 | benches/ | ngspice testbenches, one per bench of the sign-off configurations, and the logic testbench |
-| tools/ | gm/ID tables, the bank generator, the layout script, the core netlist, the cutoff fit, the track figures, the crossings report, the logic, flow and model benches, and the datasheet curves |
+| tools/ | gm/ID tables, the bank generator, the layout script, the LEF script for Magic, the core netlist, the cutoff fit, the track figures, the crossings report, the logic, flow and model benches, and the datasheet curves |
 | tests/ | unit tests of the measurements, test decks (cases/) and planted faults (faults/) |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | crossings/ | the crossing cases, run outside CI |
