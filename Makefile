@@ -9,6 +9,7 @@ CORNER  ?= tt
 RTL     := rtl/tune_ctrl.sv
 COSIM   := build/rtl/tune_ctrl_cosim.vvp
 GDS     := build/gds/rbank_core.gds
+CAP_GDS := build/gds/cap_core.gds
 MAGIC   := build/extracted/rbank_core.spice
 FRINGE  := build/fringe/ready
 CORNERS := signoff/orchid_tune.toml crossings/crossings.toml
@@ -52,10 +53,13 @@ gmid: $(VENV)/ready
 # ------------------------------------------------------------------------
 # drawn core
 # ------------------------------------------------------------------------
-layout: $(GDS)
+layout: $(GDS) $(CAP_GDS)
 
 $(GDS): layout/rbank_core.py tools/gen_rbank.py $(VENV)/ready
 	$(PYTHON) layout/rbank_core.py $@
+
+$(CAP_GDS): layout/cap_core.py $(VENV)/ready
+	$(PYTHON) layout/cap_core.py $@
 
 # The configuration signs off on the netlist made from this one below, so
 # Magic's own is asked for with that entry emptied.
@@ -77,6 +81,12 @@ doc/rbank_core_layout.png: $(GDS)
 	view.load_layout(sys.argv[1], 0); view.load_layer_props(sys.argv[3]); view.max_hier(); \
 	view.zoom_fit(); view.save_image(sys.argv[2], 560, 700)' \
 	$(GDS) $@ $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+doc/cap_core_layout.png: $(CAP_GDS)
+	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); \
+	view.load_layout(sys.argv[1], 0); view.load_layer_props(sys.argv[3]); view.max_hier(); \
+	view.zoom_fit(); view.save_image(sys.argv[2], 720, 500)' \
+	$(CAP_GDS) $@ $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # ------------------------------------------------------------------------
 # benches
