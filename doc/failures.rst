@@ -916,3 +916,70 @@ search ran again after pd fell at 9.44 us, and ready rose once, at 18.63 us (9.1
 the pulse), on code 29 with a cutoff error of -0.1286 %. The nominal case of the same deck
 gave -0.1285 % and 9.25 us, as before the change. A copy of the deck with the pulse at 12 us,
 after ready, counted two rises and missed the row (exit status 1).
+
+15. Capacitor array
+===================
+
+cap_core is drawn by layout/cap_core.py (``make layout``), 501.7 um by 345.9 um
+(173,560 um2, figure cap_core.area_um2), and checked with
+``signoff run signoff/cap_core.toml --only drc,lvs,pex -v``. Its caps bench and its LEF view
+are not built in this tree, so the locked row cap_ratio_extracted and the lef check were not
+run. Magic's extraction (``signoff extract signoff/cap_core.toml cap_core``, capacitance
+only) adds 2831.8 fF (figure cap_core.wiring_fF) to the 216 units of the schematic, shared
+out as the table below shows. The planted fault (tests/faults/vrep_exit_shorted.patch) was
+caught by lvs in ``signoff run signoff/cap_core.toml --only faults -v``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Between
+     - Capacitance
+     - Counted in cap_ratio_extracted as
+   * - vrep and vss
+     - 1441.1 fF
+     - Crep
+   * - vrep and the filter's nets
+     - 1.1 fF in all
+     - Crep
+   * - vgp and outp, vgn and outn
+     - 131.4 fF each
+     - C2
+   * - xp and xn
+     - 304.8 fF
+     - Cx, twice in C1
+   * - xp and vss, xn and vss
+     - 182.1 fF, 182.2 fF
+     - C1
+   * - outp and vss, outn and vss
+     - 132.9 fF each
+     - not counted
+   * - vgp and vss, vgn and vss
+     - 31.1 fF each
+     - not counted
+   * - other pairs of filter nets
+     - 0.6 to 29.1 fF each
+     - not counted
+
+Magic adds each bottom plate's met3 capacitance to the substrate, which the ptap ring ties to
+vss. A single unit with a ptap strip, drawn outside the project and extracted by Magic with
+the commands of the lvs check, gave 10.03 fF from its bottom plate to vss, 1.38 fF from its
+top plate to vss and 8.04 fF between its plates. The last comes from the met4 cross over the
+bottom plate, which Magic's capm layer does not shield, and every unit carries the same
+cross. In the array the 16 plates of outp carry 132.9 fF and each X node 182 fF with its 18
+plates and its spine track. With a unit of 999.9 fF at tt, these figures put
+Crep / sqrt(C2 x C1) at +0.014 % from 148 / sqrt(16 x 72), and at +0.013 % and +0.015 % for a
+unit 10 % larger or smaller. That is a hand calculation from build/extracted/cap_core.spice,
+not the row's bench.
+
+15.1 Port-order item without the LEF view
+-----------------------------------------
+
+``signoff run signoff/cap_core.toml --only drc,lvs,pex -v`` ends with ``SIGNOFF FAIL``,
+because the lvs check's item cap_core/port_order reads the LEF view that
+``[library]`` names (build/lef/cap_core.lef), which is not built in this tree. The same
+check's device match passed (216 devices and 8 ports match), and drc and pex passed, with no
+violation in KLayout's deck or Magic's full rules. The area figure is given only by a
+passing lvs check, so it was read from a run of the same checks through a configuration
+outside the project, which includes signoff/cap_core.limits.toml and names the same cell,
+layout and schematic without the lef key (``SIGNOFF PARTIAL``, drc, lvs and pex passed).
+Nothing in the layout was changed for this item.
