@@ -73,7 +73,7 @@ $(FRINGE): $(MAGIC) tools/core_netlist.py $(CORNERS) signoff/*.limits.toml $(VEN
 	$(PYTHON) tools/core_netlist.py $(MAGIC) 'build/fringe/{corner}/rbank_core_extracted.spice' $(CORNERS)
 	touch $@
 
-# picture of the core for the datasheet, drawn by KLayout's own Python
+# pictures of the drawn cores for the datasheet, by KLayout's own Python
 PYTHON_EXE ?= python3
 
 doc/rbank_core_layout.png: $(GDS)
