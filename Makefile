@@ -9,6 +9,7 @@ CORNER  ?= tt
 RTL     := rtl/tune_ctrl.sv
 COSIM   := build/rtl/tune_ctrl_cosim.vvp
 GDS     := build/gds/rbank_core.gds
+CAP_GDS := build/gds/cap_core.gds
 MAGIC   := build/extracted/rbank_core.spice
 FRINGE  := build/fringe/ready
 CORNERS := signoff/orchid_tune.toml crossings/crossings.toml
@@ -53,10 +54,13 @@ gmid: $(VENV)/ready
 # ------------------------------------------------------------------------
 # drawn core
 # ------------------------------------------------------------------------
-layout: $(GDS)
+layout: $(GDS) $(CAP_GDS)
 
 $(GDS): layout/rbank_core.py tools/gen_rbank.py $(VENV)/ready
 	$(PYTHON) layout/rbank_core.py $@
+
+$(CAP_GDS): layout/cap_core.py $(VENV)/ready
+	$(PYTHON) layout/cap_core.py $@
 
 # The configuration signs off on the netlist made from this one below, so
 # Magic's own is asked for with that entry emptied.
@@ -92,14 +96,17 @@ $(LEF): build/lef/%.lef: build/gds/%.gds tools/lef_write.tcl
 	  $(filter %.spice,$^) $@ $($*_PINS) < /dev/null > build/lef/$*.log 2>&1 || \
 	  { cat build/lef/$*.log; exit 1; }
 
-# picture of the core for the datasheet, drawn by KLayout's own Python
+# pictures of the drawn cores for the datasheet, by KLayout's own Python
 PYTHON_EXE ?= python3
 
-doc/rbank_core_layout.png: $(GDS)
+doc/rbank_core_layout.png: SIZE := 560 700
+doc/cap_core_layout.png:   SIZE := 720 500
+
+$(BLOCKS:%=doc/%_layout.png): doc/%_layout.png: build/gds/%.gds
 	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); \
 	view.load_layout(sys.argv[1], 0); view.load_layer_props(sys.argv[3]); view.max_hier(); \
-	view.zoom_fit(); view.save_image(sys.argv[2], 560, 700)' \
-	$(GDS) $@ $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+	view.zoom_fit(); view.save_image(sys.argv[2], int(sys.argv[4]), int(sys.argv[5]))' \
+	$< $@ $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $(SIZE)
 
 # ------------------------------------------------------------------------
 # benches
