@@ -163,10 +163,11 @@ test: logic-test $(VENV)/ready
 logic-test:
 	python3 tools/logic_bench.py --strict --out build/logic
 
-# Both configurations run, and a failure of the first does not hide the second.
+# Every configuration runs, and a failure of one does not hide the next.
 check: preflight fringe lef test
 	status=0; \
 	signoff run signoff/rbank_core.toml || status=1; \
+	signoff run signoff/cap_core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 
