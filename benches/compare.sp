@@ -72,13 +72,14 @@ vcb4  cb4  0  {(1 - b4)*vdd}
 vcb5  cb5  0  {(1 - b5)*vdd}
 
 * ------------------------------------------------------------------------
-* bias, replica bank, replica and comparator under test
+* bias, replica bank, replica, capacitor array and comparator under test
 * ------------------------------------------------------------------------
 vmid  vmid  0  {vdd/2}
 xbias pd vddd iop icmp bias_ok vdd vss bias
 xcore vmid vmid vmid vmid vmid vmid vmid vmid vrep c0 c1 c2 c3 c4 c5
 +     cb0 cb1 cb2 cb3 cb4 cb5 vdd vss rbank_core
 xrep  vrep vhalf dis en vdd vss replica
+xcaps vmid vmid vmid vmid vmid vmid vrep vss cap_core
 xcmp  vrep vhalf out en icmp vddc vss comparator
 xlout out vss vss vddd vddd out_buf sky130_fd_sc_hd__buf_2
 xlok  bias_ok vss vss vddd vddd ok_buf sky130_fd_sc_hd__buf_2
@@ -87,7 +88,6 @@ xlok  bias_ok vss vss vddd vddd ok_buf sky130_fd_sc_hd__buf_2
 xlop  iop iop vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wiring as estimated in the macro
-cwrep  vrep    vss  20f
 cwhalf vhalf   vss  20f
 cwcmp  out     vss  15f
 cwiop  iop     vss  30f

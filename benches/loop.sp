@@ -36,7 +36,7 @@ vcb5  cb5   0     0
 
 xcore vgn   vgp   ap    an   cmfb ib pd vdd 0 opamp_core
 xcmfb outp  outn  cmfb  ib   pd   vdd 0 opamp_cmfb
-xcap  xp    xn    vgp   vgn  outp outn lpf_caps
+xcap  xp    xn    vgp   vgn  outp outn vrep  0 cap_core
 xbank inp   inn   xp    xn   vgp  vgn  outp outn vrep
 +     clo clo clo clo clo c5  cblo cblo cblo cblo cblo cb5  vdd 0 rbank_core
 
@@ -58,7 +58,8 @@ xcln  ln    0     sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 vsig  spr   cm    dc 0 ac 1
 rmpr  spr   inpr  100
 rmnr  cm    innr  100
-xfr   xpr   xnr   vgpr  vgnr outpr outnr ibr pd vddb 0 lpf
+xfr   vgpr  vgnr  outpr outnr ibr pd vddb 0 lpf
+xcr   xpr   xnr   vgpr  vgnr outpr outnr vrepr 0 cap_core
 xbr32 inpr  innr  xpr   xnr  vgpr  vgnr  outpr outnr vrepr
 +     0 0 0 0 0 vddb  vddb vddb vddb vddb vddb 0  vddb 0 rbank_core
 rlpr  outpr lpr   200

@@ -20,7 +20,7 @@ rmn   cm    inn   100
 
 xcore vgn   vgp   ap    an   cmfb ib pd vdd 0 opamp_core
 xcmfb outp  outn  cmfb  ib   pd   vdd 0 opamp_cmfb
-xcap  xp    xn    vgp   vgn  outp outn lpf_caps
+xcap  xp    xn    vgp   vgn  outp outn vrep  0 cap_core
 xbank inp   inn   xp    xn   vgp  vgn  outp outn vrep
 +     0 0 0 0 0 vdd  vdd vdd vdd vdd vdd 0  vdd 0 rbank_core
 

@@ -52,18 +52,18 @@ vcb4  cb4  0  {(1 - b4)*vdd}
 vcb5  cb5  0  {(1 - b5)*vdd}
 
 * ------------------------------------------------------------------------
-* bias, replica bank, replica and comparator
+* bias, replica bank, replica, capacitor array and comparator
 * ------------------------------------------------------------------------
 vmid  vmid  0  {vdd/2}
 xbias pd vddd iop icmp bias_ok vdd vss bias
 xcore vmid vmid vmid vmid vmid vmid vmid vmid vrep c0 c1 c2 c3 c4 c5
 +     cb0 cb1 cb2 cb3 cb4 cb5 vdd vss rbank_core
 xrep  vrep vhalf dis en vdd vss replica
+xcaps vmid vmid vmid vmid vmid vmid vrep vss cap_core
 xcmp  vrep vhalf comp en icmp vdd vss comparator
 xbcmp comp vss vss vddd vddd comp_b sky130_fd_sc_hd__buf_2
 xlop  iop iop vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-cwrep  vrep   vss  20f
 cwhalf vhalf  vss  20f
 cwcmp  comp   vss  15f
 cwiop  iop    vss  30f

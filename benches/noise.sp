@@ -24,7 +24,8 @@ vsig  sp    cm    dc 0 ac 1
 rmp   sp    inp   100
 rmn   cm    inn   100
 
-xf    xp    xn    vgp   vgn  outp outn ib pd vdd 0 lpf
+xf    vgp   vgn   outp  outn ib   pd   vdd 0 lpf
+xcap  xp    xn    vgp   vgn  outp outn vrep 0 cap_core
 xbank inp   inn   xp    xn   vgp  vgn  outp outn vrep
 +     0 0 0 0 0 vdd  vdd vdd vdd vdd vdd 0  vdd 0 rbank_core
 

@@ -19,7 +19,8 @@ xbpd  pd 0 0 vddd vddd pd_a sky130_fd_sc_hd__buf_2
 * bias, filter and banks at code 32
 * ------------------------------------------------------------------------
 xbias pd_a vddd iop icmp bias_ok vdda 0 bias
-xlpf  xp xn vgp vgn outp outn iop pd_a vdda 0 lpf
+xlpf  vgp vgn outp outn iop pd_a vdda 0 lpf
+xcaps xp xn vgp vgn outp outn vrep 0 cap_core
 xbank inp inn xp xn vgp vgn outp outn vrep
 +     c0 c1 c2 c3 c4 c5 cb0 cb1 cb2 cb3 cb4 cb5 vdda 0 rbank_core
 
@@ -56,12 +57,6 @@ cln   ln   0   2p
 * ------------------------------------------------------------------------
 * estimated wire loads, as in the top level
 * ------------------------------------------------------------------------
-cwxp  xp   0  30f
-cwxn  xn   0  30f
-cwvgp vgp  0  20f
-cwvgn vgn  0  20f
-cwop  outp 0  40f
-cwon  outn 0  40f
 cwip  inp  0  40f
 cwin  inn  0  40f
 cwiop iop  0  30f

@@ -28,7 +28,8 @@ vsn   sn    0     dc {vdd/2} sin({vdd/2} -0.3 100k)
 * ------------------------------------------------------------------------
 rm0p  sp    inp0  100
 rm0n  sn    inn0  100
-xf0   xp0   xn0   vgp0  vgn0 outp0 outn0 ib0 pd vdd 0 lpf
+xf0   vgp0  vgn0  outp0 outn0 ib0 pd vdd 0 lpf
+xcap0 xp0   xn0   vgp0  vgn0 outp0 outn0 vrep0 0 cap_core
 xb0   inp0  inn0  xp0   xn0  vgp0  vgn0  outp0 outn0 vrep0
 +     0 0 0 0 0 0  vdd vdd vdd vdd vdd vdd  vdd 0 rbank_core
 rl0p  outp0 lp0   200
@@ -41,7 +42,8 @@ xc0n  ln0   0     sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 * ------------------------------------------------------------------------
 rm63p sp    inp63 100
 rm63n sn    inn63 100
-xf63  xp63  xn63  vgp63 vgn63 outp63 outn63 ib63 pd vdd 0 lpf
+xf63  vgp63 vgn63 outp63 outn63 ib63 pd vdd 0 lpf
+xcap63 xp63 xn63  vgp63 vgn63 outp63 outn63 vrep63 0 cap_core
 xb63  inp63 inn63 xp63  xn63  vgp63  vgn63  outp63 outn63 vrep63
 +     vdd vdd vdd vdd vdd vdd  0 0 0 0 0 0  vdd 0 rbank_core
 rl63p outp63 lp63 200

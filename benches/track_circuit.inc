@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* track_circuit.inc    banks, replica, comparator and lpf for tracking
+* track_circuit.inc    banks, replica, comparator, lpf and capacitor array for tracking
 * ------------------------------------------------------------------------
 * The including deck sets the code with alterparam code = K and a reset.
 * The deck's values suit the AC runs, with the comparator and the divider off.
@@ -59,16 +59,16 @@ xbias pd vddd iop icmp bias_ok vdd 0 bias
 xbank inp inn xp xn vgp vgn outp outn vrep c0 c1 c2 c3 c4 c5 cb0 cb1 cb2 cb3 cb4 cb5 vdd 0 rbank_core
 
 * ------------------------------------------------------------------------
-* replica and comparator
+* replica, capacitor array and comparator
 * ------------------------------------------------------------------------
 * Discharge released by a kit buffer 10 ns in; the comparator output goes to its logic buffer.
 vdis  dis_src 0 pwl(0 {vdd} 10n {vdd} 11n 0)
 xbdis dis_src 0 0 vdd vdd dis sky130_fd_sc_hd__buf_2
 ven   en 0 0
 xrep  vrep vhalf dis en vdd 0 replica
+xcaps xp xn vgp vgn outp outn vrep 0 cap_core
 xcmp  vrep vhalf comp en icmp vdd 0 comparator
 xbcmp comp 0 0 vddd vddd comp_b sky130_fd_sc_hd__buf_2
-cwrep vrep 0 20f
 
 * ------------------------------------------------------------------------
 * filter for the AC runs
@@ -79,7 +79,7 @@ vinn  sn cm dc 0 ac -0.5
 rinp  sp inp 100
 rinn  sn inn 100
 vpdf  pdf 0 0
-xlpf  xp xn vgp vgn outp outn iop pdf vdd 0 lpf
+xlpf  vgp vgn outp outn iop pdf vdd 0 lpf
 rlp   outp lp 200
 clp   lp 0 2p
 rln   outn ln 200

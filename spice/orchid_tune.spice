@@ -10,7 +10,8 @@
 * analog blocks
 * ------------------------------------------------------------------------
 xbias   pd_a vddd iop icmp bias_ok_a vdda vssa                 bias
-xlpf    xp xn vgp vgn outp outn iop pd_a vdda vssa             lpf
+xlpf    vgp vgn outp outn iop pd_a vdda vssa                   lpf
+xcaps   xp xn vgp vgn outp outn vrep vssa                      cap_core
 xbanks  inp inn xp xn vgp vgn outp outn vrep
 +       c0 c1 c2 c3 c4 c5 cb0 cb1 cb2 cb3 cb4 cb5 vdda vssa    rbank_core
 xrep    vrep vhalf dis_a en_a vdda vssa                        replica
@@ -78,17 +79,11 @@ xordy   lrdy vssd vssd vddd vddd ready  sky130_fd_sc_hd__buf_2
 * estimated wire loads
 * ------------------------------------------------------------------------
 * Routes between the blocks, 0.1 fF/um of met2 with fringe over a 400 um
-* square macro. The code lines' drivers sit at the core's edge, and their runs
-* past the banks are inside the drawn core, whose extraction carries them.
-cwxp    xp     vssa  30f
-cwxn    xn     vssa  30f
-cwvgp   vgp    vssa  20f
-cwvgn   vgn    vssa  20f
-cwop    outp   vssa  40f
-cwon    outn   vssa  40f
+* square macro. The extraction of the capacitor array carries the filter's
+* nodes and vrep, and that of the drawn core the code lines' runs past the
+* banks, so neither has a load here.
 cwip    inp    vssa  40f
 cwin    inn    vssa  40f
-cwrep   vrep   vssa  20f
 cwhalf  vhalf  vssa  20f
 cwcmp   comp_a vssa  15f
 cwiop   iop    vssa  30f

@@ -139,17 +139,41 @@ def test_opamp_gain_with_leading_phase_fails():
 # capacitor counts
 # ------------------------------------------------------------------------
 def test_capacitor_counts_of_the_filter():
-    assert model_bench.capacitor_counts("spice/lpf.spice") == (16, 36)
+    assert model_bench.capacitor_counts("spice/cap_core.spice") == (16, 36)
+
+
+def write_array(tmp_path, monkeypatch, lines):
+    deck = tmp_path / "spice" / "cap_core.spice"
+    deck.parent.mkdir()
+    deck.write_text(".subckt cap_core xp xn vgp vgn outp outn vrep vss\n" + "".join(
+        f"{line} sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21\n" if "=" not in line else line + "\n"
+        for line in lines) + ".ends cap_core\n")
+    monkeypatch.setattr(model_bench, "ROOT", str(tmp_path))
+
+
+def test_capacitor_counts_take_cx_in_both_orientations(tmp_path, monkeypatch):
+    write_array(tmp_path, monkeypatch, ["xc2p1 vgp outp", "xc2n1 vgn outn", "xcxa1 xp xn", "xcxa2 xp xn",
+                                        "xcxb1 xn xp", "xcrep1 vrep vss"])
+    assert model_bench.capacitor_counts("spice/cap_core.spice") == (1, 3)
 
 
 def test_capacitor_counts_without_cx_fails(tmp_path, monkeypatch):
-    deck = tmp_path / "spice" / "lpf.spice"
-    deck.parent.mkdir()
-    deck.write_text(".subckt lpf_caps xp xn vgp vgn outp outn\n"
-                    "xc2p1 vgp outp mim_unit\nxc2n1 vgn outn mim_unit\n.ends lpf_caps\n")
-    monkeypatch.setattr(model_bench, "ROOT", str(tmp_path))
+    write_array(tmp_path, monkeypatch, ["xc2p1 vgp outp", "xc2n1 vgn outn"])
     with pytest.raises(model_bench.BenchError):
-        model_bench.capacitor_counts("spice/lpf.spice")
+        model_bench.capacitor_counts("spice/cap_core.spice")
+
+
+def test_capacitor_counts_with_unequal_c2_fails(tmp_path, monkeypatch):
+    write_array(tmp_path, monkeypatch, ["xc2p1 vgp outp", "xc2p2 vgp outp", "xc2n1 vgn outn", "xcxa1 xp xn"])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.capacitor_counts("spice/cap_core.spice")
+
+
+def test_capacitor_counts_with_a_unit_of_another_size_fails(tmp_path, monkeypatch):
+    write_array(tmp_path, monkeypatch, ["xc2p1 vgp outp", "xc2n1 vgn outn", "xcxa1 xp xn",
+                                        "xcxa2 xp xn sky130_fd_pr__cap_mim_m3_1 w=20 l=20"])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.capacitor_counts("spice/cap_core.spice")
 
 
 # ------------------------------------------------------------------------

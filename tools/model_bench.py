@@ -73,8 +73,9 @@ def inline(path):
 
 
 def capacitor_counts(path):
-    """Units of C2 (each side) and Cx in the lpf_caps subcircuit."""
+    """Units of C2 (each side) and Cx in the cap_core subcircuit."""
     pairs = Counter()
+    sizes = set()
     inside = False
     with open(os.path.join(ROOT, path)) as handle:
         for line in handle:
@@ -82,15 +83,18 @@ def capacitor_counts(path):
             if not fields or fields[0].startswith("*"):
                 continue
             if fields[0].lower() == ".subckt":
-                inside = len(fields) > 1 and fields[1] == "lpf_caps"
+                inside = len(fields) > 1 and fields[1] == "cap_core"
             elif fields[0].lower() == ".ends":
                 inside = False
-            elif inside and len(fields) == 4 and fields[3] == "mim_unit":
+            elif inside and len(fields) >= 4 and fields[3] == "sky130_fd_pr__cap_mim_m3_1":
                 pairs[(fields[1], fields[2])] += 1
+                sizes.add(tuple(sorted(fields[4:])))
     c2 = pairs[("vgp", "outp")]
-    cx = pairs[("xp", "xn")]
+    cx = pairs[("xp", "xn")] + pairs[("xn", "xp")]
     if c2 == 0 or cx == 0 or pairs[("vgn", "outn")] != c2:
-        raise BenchError(f"{path}: lpf_caps holds {dict(pairs)}, not C2 on both sides and Cx")
+        raise BenchError(f"{path}: cap_core holds {dict(pairs)}, not C2 on both sides and Cx")
+    if len(sizes) != 1:
+        raise BenchError(f"{path}: cap_core holds MIM units of {len(sizes)} sizes")
     return c2, cx
 
 
@@ -251,7 +255,7 @@ def block_params(header, netlist, folder, vdda, temp):
     opamp_log = run_spice("benches/model_opamp.sp", header, netlist, folder, "opamp")
     opamp_figures = read_figures(opamp_log, OPAMP_FIGURES)
     opamp = opamp_params(opamp_figures)
-    c2_units, cx_units = capacitor_counts("spice/lpf.spice")
+    c2_units, cx_units = capacitor_counts("spice/cap_core.spice")
     unit = opamp_figures["c_unit"]
     if not 0.5e-12 < unit < 2e-12:
         raise BenchError(f"MIM unit {unit} F")
