@@ -13,12 +13,22 @@
 .option noopiter
 .csparam in_use = {use} edge = {sw_cap_mim_dw*1e6}
 
+* The factor lengthens the plate lc = l + edge in the kit's MIM model
+* itself, so that it reaches the drawn and extracted array as it reaches
+* the schematic. The kit's sw_cap_mim_ca cannot be set from a deck, since
+* ngspice keeps its first definition and alterparam cannot parse it. Only
+* the 22.21 um units are scaled, through a weight of 1 at that size and 0
+* from 1 nm off, because the op-amp's, the comparator's and the bias
+* block's own MIM capacitors are no part of the tuned RC products. The
+* expression must not begin with a parenthesis, which alterparam drops.
+
 .control
 * Figures carried from one code to the next are kept in variables, since
 * every analysis starts a plot of its own.
-let side = 22.21
 set scale_now = 1
 set fc_last = 1e6
+set unit_size = "(abs(l-22.21)+abs(w-22.21))"
+set unit_weight = "(1-1000*$unit_size+abs(1-1000*$unit_size))/2"
 let k = 0
 while k < 64
 
@@ -30,9 +40,11 @@ while k < 64
     let unit_scale = $scale_now * $fc_last / 1e6 * (1 + 0.0115 * k) / (1 + 0.0115 * (k - 1))
   end
   set scale_now = "$&unit_scale"
-  let side_scaled = (side + edge) * sqrt(unit_scale) - edge
   alterparam code = $&k
-  alterparam mim_unit side = $&side_scaled
+  if in_use > 0.5
+    let stretch = unit_scale - 1
+    alterparam sky130_fd_pr__cap_mim_m3_1 lc = {l*(1+$&stretch*$unit_weight)+$&edge*(1+$&stretch*$unit_weight)}
+  end
   reset
   save v(outp) v(outn) v(comp_b) v(vrep) v(vhalf)
 
@@ -45,8 +57,8 @@ while k < 64
   if in_use > 0.5 and k = 0
     let first_scale = fc / 1e6
     set scale_now = "$&first_scale"
-    let side_scaled = (side + edge) * sqrt(first_scale) - edge
-    alterparam mim_unit side = $&side_scaled
+    let stretch = first_scale - 1
+    alterparam sky130_fd_pr__cap_mim_m3_1 lc = {l*(1+$&stretch*$unit_weight)+$&edge*(1+$&stretch*$unit_weight)}
     reset
     save v(outp) v(outn) v(comp_b) v(vrep) v(vhalf)
     let fc = -1
