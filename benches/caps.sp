@@ -6,14 +6,15 @@
 * array and port sources
 * ------------------------------------------------------------------------
 * Each port is held by a source of its own, whose current gives the
-* capacitances at 1 MHz. vss is the ground.
-vsxp   xp    0  dc 0 ac 0
-vsxn   xn    0  dc 0 ac 0
-vsgp   vgp   0  dc 0 ac 0
-vsgn   vgn   0  dc 0 ac 0
-vsop   outp  0  dc 0 ac 0
-vson   outn  0  dc 0 ac 0
-vsrep  vrep  0  dc 0 ac 0
+* capacitances at 1 MHz. vss is the ground. The filter's nodes sit at
+* their common mode and vrep at the comparator's threshold, both vdd/2.
+vsxp   xp    0  dc {vdd/2} ac 0
+vsxn   xn    0  dc {vdd/2} ac 0
+vsgp   vgp   0  dc {vdd/2} ac 0
+vsgn   vgn   0  dc {vdd/2} ac 0
+vsop   outp  0  dc {vdd/2} ac 0
+vson   outn  0  dc {vdd/2} ac 0
+vsrep  vrep  0  dc {vdd/2} ac 0
 xcore  xp xn vgp vgn outp outn vrep 0 cap_core
 
 .control

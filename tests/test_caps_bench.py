@@ -42,7 +42,7 @@ def run_bench(tmp_path, cells):
     deck = tmp_path / "caps.sp"
     deck.write_text("* caps bench on a stand-in array\n"
                     ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1\n"
-                    ".param mismatch_factor=1 sw_mm_cmim=4.7e-3\n"
+                    ".param mismatch_factor=1 sw_mm_cmim=4.7e-3 vdd=1.8\n"
                     f".include {KIT}/parameters_cap_nom.spice\n"
                     f".include {KIT}/models_capacitors.spice\n" + cells + body)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
