@@ -176,6 +176,36 @@ def test_capacitor_counts_with_a_unit_of_another_size_fails(tmp_path, monkeypatc
         model_bench.capacitor_counts("spice/cap_core.spice")
 
 
+def array_figures(c2p, c2n, c1p, c1n):
+    return {"c2p_array": c2p, "c2n_array": c2n, "c1p_array": c1p, "c1n_array": c1n}
+
+
+def test_array_capacitances_known_answer():
+    c2, cx = model_bench.array_capacitances(array_figures(16.2e-12, 16.0e-12, 73.0e-12, 72.6e-12), 16e-12, 36e-12)
+    assert c2 == pytest.approx(16.1e-12, rel=1e-12)
+    assert cx == pytest.approx(36.4e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("broken", ["c2p_array", "c2n_array", "c1p_array", "c1n_array"])
+def test_array_half_far_from_its_units_fails(broken):
+    figures = array_figures(16e-12, 16e-12, 72e-12, 72e-12)
+    figures[broken] *= 1.06
+    with pytest.raises(model_bench.BenchError):
+        model_bench.array_capacitances(figures, 16e-12, 36e-12)
+
+
+def test_array_with_negative_capacitance_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.array_capacitances(array_figures(-16e-12, 16e-12, 72e-12, 72e-12), 16e-12, 36e-12)
+
+
+def test_array_missing_a_half_fails():
+    figures = array_figures(16e-12, 16e-12, 72e-12, 72e-12)
+    del figures["c1n_array"]
+    with pytest.raises(KeyError):
+        model_bench.array_capacitances(figures, 16e-12, 36e-12)
+
+
 # ------------------------------------------------------------------------
 # model runs
 # ------------------------------------------------------------------------

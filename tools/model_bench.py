@@ -192,7 +192,7 @@ BANK_FIGURES = ["r_switch"] + [f"g_{bank}_{code}" for bank in ("lpf", "rep")
 REPLICA_CODES = (0, 63)
 REPLICA_FIGURES = ["v_offset"] + [f"{name}_{code}" for code in REPLICA_CODES
                                   for name in ("t_dis_ns", "t_charge_ns", "t_comp_ns", "vhalf", "slope_v_ns")]
-OPAMP_FIGURES = ["a0", "amp_re", "amp_im", "c_unit"]
+OPAMP_FIGURES = ["a0", "amp_re", "amp_im", "c_unit", "c1p_array", "c1n_array", "c2p_array", "c2n_array"]
 
 
 def replica_params(figures, bank, vdda):
@@ -259,9 +259,23 @@ def block_params(header, netlist, folder, vdda, temp):
     unit = opamp_figures["c_unit"]
     if not 0.5e-12 < unit < 2e-12:
         raise BenchError(f"MIM unit {unit} F")
-    params = {**bank, **replica, **opamp, "c2": c2_units * unit, "cx": cx_units * unit,
-              "f_tone": TONE_HZ, "temp": temp}
+    c2, cx = array_capacitances(opamp_figures, c2_units * unit, cx_units * unit)
+    params = {**bank, **replica, **opamp, "c2": c2, "cx": cx, "f_tone": TONE_HZ, "temp": temp}
     return params, unit
+
+
+def array_capacitances(figures, c2_drawn, cx_drawn):
+    """C2 and the half of C1 that the model takes as cx, each the mean of both halves.
+
+    The array's wiring adds about 1 % to its units, which the unit count alone
+    leaves out. A half more than 5 % from its drawn units is a broken array."""
+    c2 = (figures["c2p_array"] + figures["c2n_array"]) / 2
+    c1 = (figures["c1p_array"] + figures["c1n_array"]) / 2
+    for name, drawn in [("c2p", c2_drawn), ("c2n", c2_drawn), ("c1p", 2 * cx_drawn), ("c1n", 2 * cx_drawn)]:
+        value = figures[f"{name}_array"]
+        if not abs(value / drawn - 1) < 0.05:
+            raise BenchError(f"array's {name} {value} F against {drawn} F drawn")
+    return c2, c1 / 2
 
 
 # ------------------------------------------------------------------------
@@ -351,6 +365,8 @@ def compare(header, netlist, folder, vdda, temp):
         ("t_delay_model_ns", f"{params['t_delay'] * 1e9:.4f}"),
         ("gbw_model_mhz", f"{params['gbw_hz'] / 1e6:.3f}"),
         ("mim_unit_model_pf", f"{unit * 1e12:.5f}"),
+        ("c2_model_pf", f"{params['c2'] * 1e12:.4f}"),
+        ("cx_model_pf", f"{params['cx'] * 1e12:.4f}"),
     ]
 
 
