@@ -916,3 +916,149 @@ search ran again after pd fell at 9.44 us, and ready rose once, at 18.63 us (9.1
 the pulse), on code 29 with a cutoff error of -0.1286 %. The nominal case of the same deck
 gave -0.1285 % and 9.25 us, as before the change. A copy of the deck with the pulse at 12 us,
 after ready, counted two rises and missed the row (exit status 1).
+
+16. Benches on the capacitor array
+==================================
+
+C2p, C2n, Cx and the replica's Crep are placed as one block, cap_core, in the top level and in
+every bench that held the filter's capacitors or the replica. The runs below are ``signoff
+sim`` runs at one corner on the nominal sample, in the form ``signoff sim CONFIG BENCH
+--corner CORNER --samples 0 -j 1 --out RUN``, with CONFIG ``signoff/orchid_tune.toml`` unless
+named. Runs of an older copy of a deck used a configuration outside the project that includes
+``signoff/orchid_tune.toml`` and adds the copy as a bench of its own.
+
+16.1 Unit scaling of the track bench out of reach of an extraction
+------------------------------------------------------------------
+
+The in-use case of the track bench scaled every 1 pF unit through ``alterparam mim_unit
+side``, which reaches mim_unit instances only. The array's schematic and its extraction hold
+the kit's MIM devices directly. The kit's MIM model reads its area capacitance from
+``sw_cap_mim_ca`` and its edge from ``sw_cap_mim_dw``, while ``camimc`` and ``cpmimc`` in the
+kit's res/cap files are read by no MIM model of the library that signoff includes. In a
+scratch deck in plain ngspice, one 22.21 um unit at the kit's cap-high parameters read
+1.124426 pF before and after each of these: ``alterparam sw_cap_mim_ca`` (refused as "not
+found", since the kit's line holds an expression followed by a Monte Carlo term), a second
+``.param sw_cap_mim_ca`` after the kit's (ngspice keeps the first definition), the same
+``.param`` inside an enclosing subcircuit, and the parameter on the instance line.
+
+The bench now sets the plate length ``lc`` of the kit's MIM subcircuit with ``alterparam
+sky130_fd_pr__cap_mim_m3_1 lc``, from the corner's own edge term. In the scratch deck a factor
+of 1.05 gave 1.180648 pF (1.124426 pF times 1.05 is 1.180647 pF), and a 10 by 30 um device
+took the same factor. The first cut scaled every MIM device of the circuit, the op-amp's
+Miller and CMFB capacitors, the comparator's and the bias block's included, and the in-use
+spread read 0.5823 % (``track --at use=0,1 -j 2``, schematic of the array). The factor is
+now weighted by the device's size, 1 for the 22.21 um unit and 0 from 1 nm off. The vhalf
+decoupling of the replica block is made of the same unit and is scaled as well.
+
+The table below gives the in-use spread (``track --at use=1``, tt) before the array was drawn,
+on the same circuit with the old and the new scaling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Spread
+   * - tree before the split, old deck and old scaling
+     - 0.4357 %
+   * - split, old deck on a copy of cap_core made of mim_unit instances
+     - 0.4321 %
+   * - split, new scaling
+     - 0.4311 %
+
+The two scalings differ by 0.0010 % on the same circuit. The split itself moved the figure
+by 0.0036 %, and the nominal case (``use=0``) by 0.001 %, from 1.5291 % to 1.5281 %.
+The CI run of commit dd87065 read 0.4112 % for the tree before the split, 0.025 % below the
+rerun here, and the cause was not traced.
+
+16.2 Caps bench refused at slow and fast
+----------------------------------------
+
+The first caps bench held every port at 0 V DC. At tt it ran, and at slow and fast
+(``signoff sim signoff/cap_core.toml caps --corner slow,fast``) signoff refused it because the
+deck never used ``{vdd}``, which the locked row's corners set. The ports now sit at vdd/2,
+the common mode of the filter's nodes and the comparator's threshold on vrep. The MIM
+devices are linear, so the figures did not move at tt.
+
+The caps bench on Magic's extraction of the array (``signoff sim signoff/cap_core.toml caps
+--corner tt,slow,fast``) then read a ratio error of -0.0162 % at tt, -0.0144 % at slow and
+-0.0183 % at fast, against 0.3 %. At tt the array holds C2 = 16.131 pF, C1 = 72.831 pF and
+Crep = 149.43 pF on each half, so its wiring adds 0.82 %, 1.16 % and 0.97 % to the drawn
+units.
+
+16.3 Macro benches on the extracted array
+-----------------------------------------
+
+With cap_core's layout key in ``signoff/orchid_tune.toml``, every bench of the macro
+simulates Magic's extraction of the array beside the extracted rbank_core. The table below
+gives the figures at tt before the array was drawn (CI run of commit dd87065), on the
+schematic of the split, and on the extracted array. A dash marks a bench that was not run
+on the schematic of the split.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - Before the split (CI)
+     - Split, schematic
+     - Extracted array
+   * - tune, tuned cutoff error
+     - -0.1289 % (code 29)
+     - -0.1278 % (code 29)
+     - -0.0286 % (code 30)
+   * - tune, wake-up and active power
+     - 11.38 us, 2.744 mW
+     - 11.38 us, 2.744 mW
+     - 11.38 us, 2.747 mW
+   * - loop, filter and common-mode phase margin
+     - 64.29 and 61.85 deg
+     - 64.28 and 61.81 deg
+     - 63.05 and 61.18 deg
+   * - noise
+     - 41.27 uV
+     - \-
+     - 41.32 uV
+   * - thd
+     - -88.95 dBc
+     - \-
+     - -88.94 dBc
+   * - compare, kick
+     - 0.2442 mV
+     - \-
+     - 0.2413 mV
+   * - opamp_start
+     - 0.1673 us
+     - \-
+     - 0.1673 us
+   * - track, nominal and in use
+     - 1.5291 % and 0.4112 %
+     - 1.5281 % and 0.4311 %
+     - 1.5081 % and 0.5129 %
+
+The tuned cutoff moved by +0.10 %, less than one replica unit (about 0.66 % of the node).
+The wiring's capacitance does not follow the in-use factor, which scales the units alone,
+so the in-use spread rose by 0.08 % and stays below 0.6 %. The nominal spread remains
+pending. The compare bench's delay shift at tt and 1.45 V read 0.315 ns and the standby
+bench 0.0092 uA.
+
+16.4 Model without the array's wiring
+-------------------------------------
+
+The model bench took C2 and Cx as the unit counts of spice/cap_core.spice times one
+simulated unit, while its replica capacitance comes from a transient on the simulated
+netlist. On the extracted array the filter's capacitance grew by about 1 % and the model's
+did not, and the model's cutoff against the transistors moved from -0.3047 % (CI run of
+commit dd87065) to +0.4389 % (``model``, tt, code 30 on both). The op-amp deck of the model
+bench now holds a second cap_core with its ports held by sources, as the caps bench does,
+and the model takes C2 and half of C1 from it as the mean of both halves. The bench fails
+when a half lies more than 5 % from its drawn units. The next run gave -0.3744 % at tt with
+C2 = 16.131 pF and Cx = 36.416 pF in the model, and the same code 30 on both.
+
+16.5 Replica capacitor fault on the schematic alone
+---------------------------------------------------
+
+The planted fault tests/faults/replica_cap_count.patch now leaves ten Crep units out of
+spice/cap_core.spice. Once the macro's benches simulate the array's layout, the schematic no
+longer reaches them. With the patch applied, the tune bench (``tune --at pulse=0``, tt) read
+-0.0286 % on code 30, as without it, so the fault's row function_typical is no longer
+failed. The layout drawn by layout/cap_core.py must lose the same ten units for the fault to
+reach the macro. The patch was not changed for this, and the fault entry stands as before.
