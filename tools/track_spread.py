@@ -6,7 +6,7 @@
 
 Each line of track_replica.txt holds: code, replica crossing time (vrep reaches vhalf after the
 discharge is released, s), comparator output time (s). Each line of track_filter.txt holds:
-code, lpf -3 dB cutoff (Hz), and the factor applied to every MIM capacitor at that code (1 at
+code, lpf -3 dB cutoff (Hz), and the factor applied to every 1 pF MIM unit at that code (1 at
 the corner's own capacitors; in use, the factor that brings the cutoff to 1 MHz).
 
     python3 tools/track_spread.py [RUN_FOLDER]      default: $SIGNOFF_DIR

@@ -169,8 +169,11 @@ capacitance of res_high_po, which neither the kit's simulation model nor Magic's
 extraction carries, is added at each corner's res/cap setting; the switch fingers are merged
 into one device each, as LVS merges them; and the dummy channels on vrep, whose drain and
 source share that net, take their junction areas from their drawn strips, each counted once,
-where Magic gives one finger the whole net's area. The other blocks are simulated as their schematics under
-spice/, with junction areas and the top level's estimated wire loads between blocks.
+where Magic gives one finger the whole net's area. The capacitor array, cap_core, is
+simulated as Magic extracts it (capacitance only), and the caps bench of
+`signoff/cap_core.toml` reads the ratio of its replica and filter capacitances on that
+extraction. The other blocks are simulated as their schematics under spice/, with junction
+areas and the top level's estimated wire loads between blocks.
 
 ## Layout
 
