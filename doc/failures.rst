@@ -1037,8 +1037,8 @@ on the schematic of the split.
 The tuned cutoff moved by +0.10 %, less than one replica unit (about 0.66 % of the node).
 The wiring's capacitance does not follow the in-use factor, which scales the units alone,
 so the in-use spread rose by 0.08 % and stays below 0.6 %. The nominal spread remains
-pending. The compare bench's delay shift at tt and 1.45 V read 0.315 ns and the standby
-bench 0.0092 uA.
+pending. The compare bench's delay shift at tt and 1.45 V read 0.315 ns, the standby bench
+0.0092 uA, and the powerup bench -0.0285 % to -0.0289 % over its six cases, each taken at tt.
 
 16.4 Model without the array's wiring
 -------------------------------------
