@@ -73,8 +73,9 @@ def inline(path):
 
 
 def capacitor_counts(path):
-    """Units of C2 (each side) and Cx in the lpf_caps subcircuit."""
+    """Units of C2 (each side) and Cx in the cap_core subcircuit."""
     pairs = Counter()
+    sizes = set()
     inside = False
     with open(os.path.join(ROOT, path)) as handle:
         for line in handle:
@@ -82,15 +83,18 @@ def capacitor_counts(path):
             if not fields or fields[0].startswith("*"):
                 continue
             if fields[0].lower() == ".subckt":
-                inside = len(fields) > 1 and fields[1] == "lpf_caps"
+                inside = len(fields) > 1 and fields[1] == "cap_core"
             elif fields[0].lower() == ".ends":
                 inside = False
-            elif inside and len(fields) == 4 and fields[3] == "mim_unit":
+            elif inside and len(fields) >= 4 and fields[3] == "sky130_fd_pr__cap_mim_m3_1":
                 pairs[(fields[1], fields[2])] += 1
+                sizes.add(tuple(sorted(fields[4:])))
     c2 = pairs[("vgp", "outp")]
-    cx = pairs[("xp", "xn")]
+    cx = pairs[("xp", "xn")] + pairs[("xn", "xp")]
     if c2 == 0 or cx == 0 or pairs[("vgn", "outn")] != c2:
-        raise BenchError(f"{path}: lpf_caps holds {dict(pairs)}, not C2 on both sides and Cx")
+        raise BenchError(f"{path}: cap_core holds {dict(pairs)}, not C2 on both sides and Cx")
+    if len(sizes) != 1:
+        raise BenchError(f"{path}: cap_core holds MIM units of {len(sizes)} sizes")
     return c2, cx
 
 
@@ -188,7 +192,7 @@ BANK_FIGURES = ["r_switch"] + [f"g_{bank}_{code}" for bank in ("lpf", "rep")
 REPLICA_CODES = (0, 63)
 REPLICA_FIGURES = ["v_offset"] + [f"{name}_{code}" for code in REPLICA_CODES
                                   for name in ("t_dis_ns", "t_charge_ns", "t_comp_ns", "vhalf", "slope_v_ns")]
-OPAMP_FIGURES = ["a0", "amp_re", "amp_im", "c_unit"]
+OPAMP_FIGURES = ["a0", "amp_re", "amp_im", "c_unit", "c1p_array", "c1n_array", "c2p_array", "c2n_array"]
 
 
 def replica_params(figures, bank, vdda):
@@ -251,13 +255,27 @@ def block_params(header, netlist, folder, vdda, temp):
     opamp_log = run_spice("benches/model_opamp.sp", header, netlist, folder, "opamp")
     opamp_figures = read_figures(opamp_log, OPAMP_FIGURES)
     opamp = opamp_params(opamp_figures)
-    c2_units, cx_units = capacitor_counts("spice/lpf.spice")
+    c2_units, cx_units = capacitor_counts("spice/cap_core.spice")
     unit = opamp_figures["c_unit"]
     if not 0.5e-12 < unit < 2e-12:
         raise BenchError(f"MIM unit {unit} F")
-    params = {**bank, **replica, **opamp, "c2": c2_units * unit, "cx": cx_units * unit,
-              "f_tone": TONE_HZ, "temp": temp}
+    c2, cx = array_capacitances(opamp_figures, c2_units * unit, cx_units * unit)
+    params = {**bank, **replica, **opamp, "c2": c2, "cx": cx, "f_tone": TONE_HZ, "temp": temp}
     return params, unit
+
+
+def array_capacitances(figures, c2_drawn, cx_drawn):
+    """C2 and the half of C1 that the model takes as cx, each the mean of both halves.
+
+    The array's wiring adds about 1 % to its units, which the unit count alone
+    leaves out. A half more than 5 % from its drawn units is a broken array."""
+    c2 = (figures["c2p_array"] + figures["c2n_array"]) / 2
+    c1 = (figures["c1p_array"] + figures["c1n_array"]) / 2
+    for name, drawn in [("c2p", c2_drawn), ("c2n", c2_drawn), ("c1p", 2 * cx_drawn), ("c1n", 2 * cx_drawn)]:
+        value = figures[f"{name}_array"]
+        if not abs(value / drawn - 1) < 0.05:
+            raise BenchError(f"array's {name} {value} F against {drawn} F drawn")
+    return c2, c1 / 2
 
 
 # ------------------------------------------------------------------------
@@ -347,6 +365,8 @@ def compare(header, netlist, folder, vdda, temp):
         ("t_delay_model_ns", f"{params['t_delay'] * 1e9:.4f}"),
         ("gbw_model_mhz", f"{params['gbw_hz'] / 1e6:.3f}"),
         ("mim_unit_model_pf", f"{unit * 1e12:.5f}"),
+        ("c2_model_pf", f"{params['c2'] * 1e12:.4f}"),
+        ("cx_model_pf", f"{params['cx'] * 1e12:.4f}"),
     ]
 
 
