@@ -16,10 +16,14 @@ seven periods of 625 ns (one reference period of discharge and four of charge ea
               +------------------------- rbank_core (drawn) ---------------------------+
  inp/inn ---> | R1p R2p R3p R1n R2n R3n  (6 filter banks)        Rrep (replica bank)   |
               +------|---------|----------------------------------------|-------------+
-                     |         |                                        |
-              +------v---------v-----+                       +----------v-----------+
-              | lpf: opamp_fd + CMFB |--> outp/outn          | replica: Crep, Mdis, |
-              | C2 x2, Cx (X+ to X-) |                       | vdd/2 divider        |
+                     | X, vg   |                                        | vrep
+              +------v---------v----------- cap_core (drawn) -----------v-------------+
+              | C2p C2n (vg to out), Cx (X+ to X-)        Crep (vrep to vssa)          |
+              +------^---------^----------------------------------------|-------------+
+                     | vg, out |                                        | vrep
+              +------+---------+-----+                       +----------v-----------+
+              | lpf: opamp_fd + CMFB |--> outp/outn          | replica: Mdis,       |
+              | (schematic)          |                       | vdd/2 divider        |
               +----------^-----------+                       +----------|-----------+
                          | iop                                          | vrep, vhalf
               +----------+-----------+                       +----------v-----------+
@@ -32,6 +36,9 @@ seven periods of 625 ns (one reference period of discharge and four of charge ea
  retune ----->+---------------------------------------------------------|-----------+
                                        code[5:0] (and complements) ----> all 7 banks
 ```
+
+rbank_core and cap_core are drawn and extracted. The other analog blocks are simulated as
+their schematics, and tune_ctrl is synthesised and placed by the stock flow.
 
 ## Results
 
@@ -191,6 +198,21 @@ labelled in the top cell.
 
 ![rbank_core](doc/rbank_core_layout.png)
 
+The capacitor array (`make layout`, layout/cap_core.py) holds the 216 units of C2p, C2n, Cx
+and Crep in 18 columns by 12 rows at a pitch of 24.21 um, inside a ring of 64 dummy units
+with both plates on vssa and a substrate tie ring. It measures 501.7 um by 345.9 um
+(173,560 um2). The filter's 68 units fill the middle 8 columns by 10 rows, astride a spine
+of six met3 tracks (xp outn vgp vgn outp xn) on the vertical axis, and the replica's 148
+units fill the rest. C2p mirrors C2n and the two orientations of Cx mirror each other across
+the axis, and every capacitor's centroid lies on the array's centre, so a linear gradient in
+x and in y cancels between Crep and each of C2p, C2n and Cx. Each bottom plate (met3) is on
+its capacitor's low-impedance node: C2's on the op-amp outputs, Crep's on vssa, and Cx's on
+xp for half its units and on xn for the other half. Every unit carries the same met4 cross
+on its top plate, because Magic counts met4 over a bottom plate as capacitance between the
+plates, and an identical cross scales every capacitor alike.
+
+![cap_core](doc/cap_core_layout.png)
+
 `make lef` writes the LEF abstract of each drawn block (build/lef/CELL.lef) from its GDS
 with Magic's `lef write -hide` (tools/lef_write.tcl). Each labelled port becomes a pin on
 its drawn pin shape, in the schematic's port order, and every other shape lies under an
@@ -214,8 +236,9 @@ The lef check of each block's configuration judges the abstract against the layo
 | model/ | real-number SystemVerilog model of the bank, replica, comparator and biquad around tune_ctrl |
 | flow/ | the stock OpenROAD flow's configuration and constraints for tune_ctrl |
 | benches/ | ngspice testbenches, one per bench of the sign-off configurations, and the logic testbench |
-| tools/ | gm/ID tables, the bank generator, the layout script, the LEF script for Magic, the core netlist, the cutoff fit, the track figures, the crossings report, the logic, flow and model benches, and the datasheet curves |
+| layout/ | one gdstk script per drawn block, named after its schematic |
+| tools/ | gm/ID tables, the bank generator, the LEF script for Magic, the core netlist, the cutoff fit, the track figures, the crossings report, the logic, flow and model benches, and the datasheet curves |
 | tests/ | unit tests of the measurements, test decks (cases/) and planted faults (faults/) |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | crossings/ | the crossing cases, run outside CI |
-| doc/ | datasheet and its curves, design review, design failures, crossings, the model's RC sweep and the layout picture |
+| doc/ | datasheet and its curves, design review, design failures, crossings, the model's RC sweep and the layout pictures |
