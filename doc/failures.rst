@@ -1132,13 +1132,13 @@ reach the macro.
 
 The patch now trims the replica in layout/cap_core.py and in spice/cap_core.spice together,
 to 138 units, and the fault's build remakes the layout. Its first form turned the first five
-places of the bottom replica row and the last five of the top row into dummies. Two replica
-units beside them then lost every met4 link to their net, because the rows next to them hold
-the filter's units, and ``signoff run signoff/cap_core.toml --only lvs,pex,spec`` on a patched
-copy failed lvs with two unmatched top plates and read -56.09 % on cap_ratio_extracted. The
+places of the bottom replica row and the last five of the top row into dummies. On a patched
+copy, ``signoff run signoff/cap_core.toml --only lvs,pex,spec`` failed lvs with two top
+plates on nets of their own (at 145.26, 24.21 um and 252.6, 290.52 um) and read -56.09 % on
+cap_ratio_extracted, so part of the replica was cut off its net. The cause was not traced. The
 tune bench on that copy (``tune --at pulse=0``, tt) ended at code 0 with -25.31 %. The ten
 dummies now take five places at each end of the two outer replica columns, where every
-remaining unit keeps a neighbour of its own net. On a patched copy lvs passed (206 devices
+replica unit keeps its net. On a patched copy lvs passed (206 devices
 and 8 ports match), cap_ratio_extracted read -6.77 % at fast, and the tune bench read
 -6.72 % on function_typical, which the fault entry names.
 
