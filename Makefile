@@ -113,17 +113,17 @@ $(BLOCKS:%=doc/%_layout.png): doc/%_layout.png: build/gds/%.gds
 # ------------------------------------------------------------------------
 # The whole macro wakes, tunes and filters at one corner, nominal sample
 # (CORNER=slow or fast for the others), without the case of a pd pulse.
-tune: preflight fringe
+tune: preflight layout fringe
 	signoff sim $(CONFIG) tune --corner $(CORNER) --at pulse=0 --samples 0 > build/tune.log 2>&1 || \
 	  { cat build/tune.log; exit 1; }
 	@$(PYTHON) tools/tune_summary.py build/tune.log
 
 # One bench at one corner: make sim BENCH=thd CORNER=slow
-sim: preflight fringe
+sim: preflight layout fringe
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # In-use tracking at the slow and fast corners, recorded in the design review
-track-corners: preflight fringe
+track-corners: preflight layout fringe
 	signoff sim $(CONFIG) track --corner slow --at use=1 > build/track-slow.log 2>&1 || \
 	  { cat build/track-slow.log; exit 1; }
 	@cat build/track-slow.log
@@ -138,7 +138,7 @@ CROSSING_CASES   := slow_hot,fast_hot_low,fast_cold_high,passives_high,passives_
 
 # A missed row fails the target, but only after the table is written, since
 # the table records the cases that miss.
-crossings: preflight fringe
+crossings: preflight layout fringe
 	mkdir -p build/crossings
 	status=0; \
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CASES) \
@@ -202,13 +202,13 @@ flow:
 # model records too long for CI
 # ------------------------------------------------------------------------
 # Tuned at -40 C and 27 C, then warmed to 105 C without a retune (tt, 1.8 V)
-drift: preflight fringe
+drift: preflight layout fringe
 	signoff sim signoff/model_runs.toml model_drift --corner tt --samples 0 -j 1 \
 	  --out build/drift > build/drift.log 2>&1 || { cat build/drift.log; exit 1; }
 	@cat build/drift.log
 
 # Tuned cutoff over RC products of 0.70 to 1.40 (tt), into doc/model_sweep.*
-sweep: preflight fringe $(VENV)/ready
+sweep: preflight layout fringe $(VENV)/ready
 	signoff sim signoff/model_runs.toml model_sweep --corner tt --samples 0 -j 1 \
 	  --out build/sweep > build/sweep.log 2>&1 || { cat build/sweep.log; exit 1; }
 	@cat build/sweep.log

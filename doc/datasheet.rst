@@ -24,10 +24,14 @@ common code of all seven banks in seven periods of 625 ns.
                  +--------------------- rbank_core (drawn) -----------------------+
     inp/inn ---> | R1p R2p R3p R1n R2n R3n  (6 filter banks)      Rrep (replica)   |
                  +------|---------|-------------------------------------|---------+
-                        |         |                                     |
-                 +------v---------v-----+                    +----------v-----------+
-                 | lpf: opamp_fd + CMFB |--> outp/outn       | replica: Crep, Mdis, |
-                 | C2 x2, Cx            |                    | vdd/2 divider        |
+                        | X, vg   |                                     | vrep
+                 +------v---------v--------- cap_core (drawn) ----------v---------+
+                 | C2p C2n (vg to out), Cx (X+ to X-)     Crep (vrep to vssa)     |
+                 +------^---------^-------------------------------------|---------+
+                        | vg, out |                                     | vrep
+                 +------+---------+-----+                    +----------v-----------+
+                 | lpf: opamp_fd + CMFB |--> outp/outn       | replica: Mdis,       |
+                 | (schematic)          |                    | vdd/2 divider        |
                  +----------^-----------+                    +----------|-----------+
                             | iop                                       | vrep, vhalf
                  +----------+-----------+                    +----------v-----------+
@@ -140,8 +144,8 @@ The table below gives every row of the specification and the project's own rows,
 its limit and its figure at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast
 (ff, 1.98 V, 105 C, low R and C). Rows taken at other conditions (a supply order, a stalled
 supply, 1.45 V, mismatch samples) show their figures under Other conditions. The source
-"transistors" means ngspice runs of the macro on the drawn and extracted rbank_core with the
-other blocks as schematics, "transistors, core alone" the bank bench on the extracted core,
+"transistors" means ngspice runs of the macro on the drawn and extracted rbank_core and
+cap_core with the other blocks as schematics, "transistors, core alone" the bank bench on the extracted core,
 "model against transistors" the real-number model, fitted to block runs at the corner,
 against the macro's tuning on transistors in the same run, "RTL in Icarus, on the model" the
 logic bench, and "routed logic, stock flow" the flow bench of tune_ctrl. Every figure comes from the CI run
@@ -247,6 +251,37 @@ error grows by about 0.75 % for each 0.01 of RC product, reaching +6.96 % at 0.7
 8. Layout
 =========
 
+Two blocks of the analog core are drawn, each by one gdstk script under layout/ (``make
+layout``), extracted with Magic (capacitance only) and signed off on its own configuration,
+whose locked row judges the block alone. Every bench of the macro simulates both
+extractions. The op-amp, the replica's switch and divider, the comparator and the bias
+block are not drawn yet, so the area of the macro is not known. The table below gives each
+drawn block's area (the bounding box of its cell) and what its row reads, from the CI run
+of commit 5d2fc74.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+     - Row
+     - Figure, worst corner
+   * - rbank_core
+     - 333.4 um by 196.0 um
+     - 65,347 um2
+     - largest step of the extracted bank in RC product, every code, at most 1.2 %
+     - 1.1348 % (fast)
+   * - cap_core
+     - 501.7 um by 345.9 um
+     - 173,560 um2
+     - Crep / sqrt(C2 x C1) of the extracted array against 148 / sqrt(16 x 72), within 0.3 %
+     - -0.0183 % (fast)
+
+8.1 Resistor-bank core
+----------------------
+
+
 rbank_core is drawn by one gdstk script (layout/rbank_core.py, ``make layout``) and
 extracted with Magic. It holds the six filter banks and the replica bank in five rows of
 res_high_po units (0.35 um by 16.28 um). The rows are mirror-symmetric rather than
@@ -262,10 +297,75 @@ row ends in two dummy units and a substrate tie.
 The core measures 333.4 um by 196.0 um, or 65,347 um2. This is the bounding box of the
 rbank_core cell in build/gds/rbank_core.gds as gdstk reads it, which the script also draws
 on the boundary layer. The core passes KLayout's and Magic's DRC, LVS with netgen, and the
-bank bench on its extraction at every corner (``signoff run signoff/rbank_core.toml``). The
-other blocks are not drawn, so the area of the macro is not known yet.
+bank bench on its extraction at every corner (``signoff run signoff/rbank_core.toml``).
 
 .. image:: rbank_core_layout.png
+
+8.2 Capacitor array
+-------------------
+
+cap_core (layout/cap_core.py) holds the filter's C2p (16 units), C2n (16) and Cx (36) and
+the replica's Crep (148) in one array of 1 pF MIM units, 18 columns by 12 rows at a pitch of
+24.21 um, inside a ring of 64 dummy units whose plates are both on vssa and a substrate tie
+ring. The filter's 68 units fill the middle 8 columns by 10 rows, in runs of up to four units
+of one capacitor, astride a spine of six met3 tracks (xp outn vgp vgn outp xn) on the
+vertical axis. The replica's units fill the rest. The left half's lower five rows repeat in
+its upper five with p and n exchanged, and the right half mirrors the left with p and n
+exchanged, so C2p mirrors C2n, the two orientations of Cx mirror each other, and the
+centroid of every capacitor lies on the array's centre. A linear gradient in x or in y then
+cancels between Crep and each of C2p, C2n and Cx. Each bottom plate (met3) is on its
+capacitor's low-impedance node: C2's on outp and outn, Crep's on vssa, and Cx's on xp for
+18 units and on xn for the other 18, so that both X nodes carry the same plate capacitance to
+the substrate. No capacitor's two nets are neighbours on the spine. Every unit, dummies too,
+carries the same met4 cross on its top plate, because Magic counts met4 over a bottom plate
+as capacitance between the plates (about 8 fF a unit), and an identical cross scales the
+four capacitors alike.
+
+Magic adds 2,832 fF of wiring and plate capacitance to the 216 units, among it 1,441 fF from
+vrep to vssa, 131.4 fF on each C2, 304.8 fF between xp and xn and 182 fF from each X node to
+vssa (design failures, section 15). With the met4 crosses, Crep, C2 and C1 each read about
+1 % above their unit counts at tt, so the ratio moves by less than 0.02 %. The caps bench
+drives the extracted array at 1 MHz with the other ports held as the filter and the replica
+hold them, and the table below gives what it read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Crep
+     - C2p, C2n
+     - C1 (p, n)
+     - Ratio error
+   * - tt
+     - 149.433 pF
+     - 16.1305 pF
+     - 72.8311 pF
+     - -0.0162 %
+   * - slow (cap high)
+     - 167.857 pF
+     - 18.1222 pF
+     - 81.7942 pF
+     - -0.0144 %
+   * - fast (cap low)
+     - 132.037 pF
+     - 14.2498 pF
+     - 64.3683 pF
+     - -0.0183 %
+
+The array passes KLayout's and Magic's DRC, LVS with netgen (216 devices and 8 ports), its
+LEF check and the caps bench at every corner (``signoff run signoff/cap_core.toml``).
+
+.. image:: cap_core_layout.png
+
+8.3 LEF views
+-------------
+
+``make lef`` writes a LEF abstract of each drawn block from its GDS with Magic's ``lef
+write -hide`` (tools/lef_write.tcl). Each labelled port becomes a pin on its drawn pin shape,
+in the schematic's port order, and every other shape lies under an obstruction. The code
+lines of rbank_core are inputs, vdd its power and vss the ground of each block, and every
+other port is an analog inout. The lef check of each block's configuration judges the
+abstract against the layout.
 
 9. Open items
 =============
@@ -295,11 +395,11 @@ the 6-bit code (the crossings), or is a block or mode not built yet.
      - Eight folded-cascode input stages on the bias block's current each missed a
        comparator row (design failures, sections 9.4 and 12). The macro keeps three
        resistor-loaded stages, which meet every comparator row.
-   * - Drawn capacitor array and op-amp (design review, case M3)
+   * - Drawn op-amp (design review, case M3)
      - not drawn
-     - locked rows ``cap_ratio_extracted`` and ``pm_filter_extracted``
-     - The capacitors and the op-amp are simulated as schematics with estimated wire
-       loads. They are the next blocks to be drawn.
+     - locked row ``pm_filter_extracted``
+     - The op-amp is simulated as its schematic with estimated wire loads. It is the next
+       block to be drawn.
    * - Background retune and range flag (design review, cases M4 and M10)
      - not built
      - none in the specification

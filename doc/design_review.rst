@@ -290,9 +290,14 @@ name their runs in the design failures (sections 12 to 14) and in the README's r
        capacitance and the gradient between Crep and the filter's capacitors are unknown,
        and the op-amp has no layout.
      - high
-     - None yet. cap_core and then opamp_fd are the next blocks to be drawn, and their
-       locked limits are copied into ``signoff/``.
-     - ``cap_core`` and ``opamp_fd`` in ``signoff/pending``
+     - C2p, C2n, Cx and Crep are drawn as one array, cap_core (layout/cap_core.py), with
+       the replica's and the filter's units in a common-centroid order, a ring of dummy
+       units and each bottom plate on its low-impedance node. Every bench of the macro
+       simulates its extraction beside the extracted rbank_core, and the estimated wire
+       loads on its nets are gone from the top level. The op-amp is not drawn yet.
+     - ``signoff/cap_core.toml``: DRC, LVS, extraction, LEF and the locked row
+       ``cap_ratio_extracted`` at every corner, and the fault ``vrep_exit_shorted``;
+       ``opamp_fd`` in ``signoff/pending``
    * - M4
      - The tuned cutoff drifts by -0.055 %/K, and a retune moves the filter's banks
        through the whole search while the signal passes.

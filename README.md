@@ -138,11 +138,11 @@ Two commands on a fresh machine, from the project's root:
 
 ```
 make tune     # the whole macro wakes and tunes at typical, nominal sample
-make check    # unit tests, the logic test and signoff run on both configurations in signoff/
+make check    # unit tests, the logic test and signoff run on the three configurations in signoff/
 ```
 
 `make tune` builds what it needs (a Python virtual environment under build/, the logic, the
-drawn core and its extraction) and ends with one line. On the clean clone of commit 62c7772,
+drawn blocks and their extractions) and ends with one line. On the clean clone of commit 62c7772,
 after its `.ci/run`, it took 2.5 minutes and printed:
 
 ```
