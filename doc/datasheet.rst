@@ -149,12 +149,12 @@ cap_core with the other blocks as schematics, "transistors, core alone" the bank
 "model against transistors" the real-number model, fitted to block runs at the corner,
 against the macro's tuning on transistors in the same run, "RTL in Icarus, on the model" the
 logic bench, and "routed logic, stock flow" the flow bench of tune_ctrl. Every figure comes from the CI run
-of commit dd87065 (``.ci/run`` on a clean clone with an empty HOME).
+of commit 5d2fc74 (``.ci/run`` on a clean clone with an empty HOME).
 
 .. include:: datasheet_figures.rst
 
 The tuned cutoff error at each corner, nominal and with five mismatch samples, is shown
-below (CI run of commit dd87065).
+below (CI run of commit 5d2fc74).
 
 .. image:: cutoff_error.png
 
@@ -383,7 +383,7 @@ the 6-bit code (the crossings), or is a block or mode not built yet.
      - Reason
    * - Tracking of replica and filter over all 64 codes at the corner's own capacitors
        (``track_spread``)
-     - 1.53 % peak to peak at tt
+     - 1.51 % peak to peak at tt
      - 0.6 %
      - The cutoff runs from 0.75 to 1.3 MHz over the codes, where fixed time and
        capacitance terms do not cancel. The in-use figure, with the capacitors scaled to

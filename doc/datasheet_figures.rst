@@ -1,4 +1,4 @@
-.. Written by tools/datasheet_plots.py from the CI run of commit dd87065. Do not edit.
+.. Written by tools/datasheet_plots.py from the CI run of commit 5d2fc74. Do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -14,7 +14,7 @@
    * - Main function at typical: tuned cutoff error, whole macro
      - at least -3, at most 3
      - %
-     - -0.1289
+     - -0.0286
      - 
      - 
      - 
@@ -22,9 +22,9 @@
    * - Main function at every corner: tuned cutoff error, whole macro
      - at least -3, at most 3
      - %
-     - -0.1289
-     - -0.2298
-     - -0.3055
+     - -0.0286
+     - -0.1967
+     - -0.2549
      - 
      - transistors
    * - Cutoff within 3% of 1 MHz after tuning, every corner with mismatch
@@ -33,7 +33,7 @@
      - 
      - 
      - 
-     - -0.3582 (fast sample 1); -0.3295 (fast sample 2); -0.3393 (fast sample 3); -0.2932 (fast sample 4); -0.1784 (fast sample 5); -0.3152 (slow sample 1); -0.4018 (slow sample 2); -0.3129 (slow sample 3); -0.3625 (slow sample 4); -0.1143 (slow sample 5); -0.1823 (tt sample 1); -0.1957 (tt sample 2); -0.1492 (tt sample 3); -0.1879 (tt sample 4); -0.0044 (tt sample 5)
+     - -0.2447 (fast sample 1); -0.2647 (fast sample 2); -0.3772 (fast sample 3); -0.3419 (fast sample 4); -0.2076 (fast sample 5); -0.1061 (slow sample 1); -0.1999 (slow sample 2); 0.4918 (slow sample 3); -0.193 (slow sample 4); 0.2822 (slow sample 5); -0.0193 (tt sample 1); -0.008 (tt sample 2); -0.1337 (tt sample 3); -0.1038 (tt sample 4); -0.1777 (tt sample 5)
      - transistors
    * - Stretch: cutoff within 1.5% after tuning
      - at least -1.5, at most 1.5
@@ -41,7 +41,7 @@
      - 
      - 
      - 
-     - -0.3582 (fast sample 1); -0.3295 (fast sample 2); -0.3393 (fast sample 3); -0.2932 (fast sample 4); -0.1784 (fast sample 5); -0.3152 (slow sample 1); -0.4018 (slow sample 2); -0.3129 (slow sample 3); -0.3625 (slow sample 4); -0.1143 (slow sample 5); -0.1823 (tt sample 1); -0.1957 (tt sample 2); -0.1492 (tt sample 3); -0.1879 (tt sample 4); -0.0044 (tt sample 5)
+     - -0.2447 (fast sample 1); -0.2647 (fast sample 2); -0.3772 (fast sample 3); -0.3419 (fast sample 4); -0.2076 (fast sample 5); -0.1061 (slow sample 1); -0.1999 (slow sample 2); 0.4918 (slow sample 3); -0.193 (slow sample 4); 0.2822 (slow sample 5); -0.0193 (tt sample 1); -0.008 (tt sample 2); -0.1337 (tt sample 3); -0.1038 (tt sample 4); -0.1777 (tt sample 5)
      - transistors
    * - Wake-up to ready from an 8 MHz reference
      - at most 20
@@ -54,23 +54,23 @@
    * - THD at 100 kHz, 1.2 Vpp differential output
      - at most -60
      - dBc
-     - -88.95
-     - -83.11
-     - -92.82
+     - -88.94
+     - -83.09
+     - -92.8
      - 
      - transistors
    * - Stretch: THD at 100 kHz, 1.2 Vpp differential output
      - at most -70
      - dBc
-     - -88.95
-     - -83.11
-     - -92.82
+     - -88.94
+     - -83.09
+     - -92.8
      - 
      - transistors
    * - Output noise integrated to 1 MHz, from .noise
      - at most 150
      - uV
-     - 41.27
+     - 41.32
      - 
      - 
      - 
@@ -78,23 +78,23 @@
    * - Phase margin of the filter loop
      - at least 55
      - deg
-     - 64.29
-     - 67.54
-     - 61.26
+     - 63.05
+     - 66.29
+     - 60.02
      - 
      - transistors
    * - Phase margin of the common-mode feedback loop
      - at least 50
      - deg
-     - 61.85
-     - 61.6
-     - 61.67
+     - 61.18
+     - 61.01
+     - 60.94
      - 
      - transistors
    * - Active power, both supplies
      - at most 3
      - mW
-     - 2.744
+     - 2.746
      - 
      - 
      - 
@@ -104,7 +104,7 @@
      - uA
      - 
      - 
-     - 0.7498
+     - 0.7499
      - 
      - transistors
    * - Bias start-up from a dead state, within the wake-up time
@@ -134,9 +134,9 @@
    * - Model cutoff against transistors at the same corner and code
      - at least -1, at most 1
      - %
-     - -0.3047
-     - -0.3206
-     - -0.2856
+     - -0.3744
+     - -0.3767
+     - -0.2192
      - 
      - model against transistors
    * - Self-checking bench of the tuning logic, failures
@@ -166,7 +166,7 @@
    * - Worst setup slack, slow and fast, 5% derate
      - at least 0
      - ns
-     - 97.26
+     - 97.27
      - 
      - 
      - 
@@ -174,7 +174,7 @@
    * - Worst hold slack, slow and fast, 5% derate
      - at least 0
      - ns
-     - 0.0978
+     - 0.1175
      - 
      - 
      - 
@@ -182,55 +182,15 @@
    * - Logic leakage at the fast corner, from Liberty
      - none
      - nW
-     - 1830
+     - 1918
      - 
      - 
      - 
      - routed logic, stock flow
-   * - Tuned cutoff after both supplies ramp over 20 us with pd held low (DR1)
-     - at least -3, at most 3
-     - %
-     - -0.1289
-     - -0.231
-     - -0.3055
-     - 
-     - transistors
-   * - Tuned cutoff with vddd rising last, and after a dip on vddd alone (R2)
-     - at least -3, at most 3
-     - %
-     - 
-     - 
-     - 
-     - -0.1288 (tt order=1); -0.1289 (tt order=2)
-     - transistors
-   * - Tuned cutoff after both supplies stall at 1.56 V through the tuning and then rise to 1.62 V
-     - at least -3, at most 3
-     - %
-     - 
-     - 
-     - 
-     - -0.2297 (slow order=3)
-     - transistors
-   * - Tuned cutoff after pd is raised for 1 us in the third SAR period, wake-up counted from its fall
-     - at least -3, at most 3
-     - %
-     - 
-     - 
-     - 
-     - -0.1289 (tt pulse=1)
-     - transistors
-   * - Rises of ready over the run with pd raised for 1 us in the third SAR period: one complete tuning
-     - at least 1, at most 1
-     - 
-     - 
-     - 
-     - 
-     - 1 (tt pulse=1)
-     - transistors
    * - Replica crossing time times lpf cutoff over all 64 codes, peak to peak, -3 dB from DC (DR4)
      - at most 0.6
      - %
-     - 1.529
+     - 1.509
      - 
      - 
      - 
@@ -241,14 +201,78 @@
      - 
      - 
      - 
-     - 0.4112 (tt use=1)
+     - 0.4779 (tt use=1)
+     - transistors
+   * - Tuned cutoff after both supplies ramp over 20 us with pd held low (DR1)
+     - at least -3, at most 3
+     - %
+     - -0.0286
+     - -0.1976
+     - -0.2549
+     - 
+     - transistors
+   * - Tuned cutoff with vddd rising last, and after a dip on vddd alone (R2)
+     - at least -3, at most 3
+     - %
+     - 
+     - 
+     - 
+     - -0.0285 (tt order=1); -0.0286 (tt order=2)
+     - transistors
+   * - Tuned cutoff after both supplies stall at 1.56 V through the tuning and then rise to 1.62 V
+     - at least -3, at most 3
+     - %
+     - 
+     - 
+     - 
+     - -0.1966 (slow order=3)
+     - transistors
+   * - Tuned cutoff after both supplies ramp over 20 us, vdda at 1.98 V and vddd at 1.62 V (M6)
+     - at least -3, at most 3
+     - %
+     - 
+     - 
+     - 
+     - -0.2552 (fast vddd=1.62)
+     - transistors
+   * - Falls of ready after a 100 mV, 50 ns dip on vddd once tuned (M6)
+     - at most 0
+     - 
+     - 
+     - 
+     - 
+     - 0 (fast order=4 vddd=1.62)
+     - transistors
+   * - Code after a 100 mV, 50 ns dip on vddd minus the code before (M6)
+     - at least 0, at most 0
+     - 
+     - 
+     - 
+     - 
+     - 0 (fast order=4 vddd=1.62)
+     - transistors
+   * - Tuned cutoff after pd is raised for 1 us in the third SAR period, wake-up counted from its fall
+     - at least -3, at most 3
+     - %
+     - 
+     - 
+     - 
+     - -0.0286 (tt pulse=1)
+     - transistors
+   * - Rises of ready over the run with pd raised for 1 us in the third SAR period: one complete tuning
+     - at least 1, at most 1
+     - 
+     - 
+     - 
+     - 
+     - 1 (tt pulse=1)
      - transistors
    * - Comparator delay on the replica ramp, on the bias block's current, shift from its typical value (DR3)
      - at least -1.5, at most 1.5
      - ns
-     - 0.007
-     - 0.63
-     - -0.308
+     - 0.01
+     - 0.637
+     - -0.296
      - 
      - transistors
    * - Comparator delay shift with both supplies at 1.45 V
@@ -257,7 +281,7 @@
      - 
      - 
      - 
-     - 1.006 (slow vdd=1.45 vddd=1.45)
+     - 1.012 (slow vdd=1.45 vddd=1.45)
      - transistors
    * - Comparator input offset, 3 sigma on both sides of the mean (DR3)
      - at least -1.5, at most 1.5
@@ -265,14 +289,14 @@
      - 
      - 
      - 
-     - -1.108 to 1.248 (tt, 3sigma of 30 samples)
+     - -0.9657 to 1.153 (tt, 3sigma of 30 samples)
      - transistors
    * - Change of vhalf from the release to the crossing in the first deciding period, after the 4 us settle (DR9)
      - at most 1
      - mV
-     - 0.2442
-     - 0.3107
-     - 0.051
+     - 0.2414
+     - 0.3074
+     - 0.0493
      - 
      - transistors
    * - Change of vhalf over a charge phase with both supplies at 1.45 V
@@ -281,14 +305,14 @@
      - 
      - 
      - 
-     - 0.3853 (slow vdd=1.45 vddd=1.45)
+     - 0.3813 (slow vdd=1.45 vddd=1.45)
      - transistors
    * - Power while tuning, both supplies, no limit at slow and fast
      - none
      - mW
-     - 2.744
-     - 1.876
-     - 4.093
+     - 2.746
+     - 1.877
+     - 4.104
      - 
      - transistors
    * - Power after ready, both supplies, no limit at slow and fast
@@ -371,36 +395,12 @@
      - 0
      - 
      - transistors
-   * - Tuned cutoff after both supplies ramp over 20 us, vdda at 1.98 V and vddd at 1.62 V (M6)
-     - at least -3, at most 3
-     - %
-     - 
-     - 
-     - 
-     - -0.3058 (fast vddd=1.62)
-     - transistors
-   * - Falls of ready after a 100 mV, 50 ns dip on vddd once tuned (M6)
-     - at most 0
-     - 
-     - 
-     - 
-     - 
-     - 0 (fast order=4 vddd=1.62)
-     - transistors
-   * - Code after a 100 mV, 50 ns dip on vddd minus the code before (M6)
-     - at least 0, at most 0
-     - 
-     - 
-     - 
-     - 
-     - 0 (fast order=4 vddd=1.62)
-     - transistors
    * - Op-amp output common mode within 50 mV of vdda/2 after pd falls (L1)
      - at most 3
      - us
      - 0.1673
-     - 0.3148
-     - 0.1043
+     - 0.3145
+     - 0.1045
      - 
      - transistors
    * - Model's final code against the transistors' code (R4)
