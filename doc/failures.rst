@@ -1104,9 +1104,10 @@ on the schematic of the split.
 The tuned cutoff moved by +0.10 %, less than one replica unit (about 0.66 % of the node).
 The wiring's capacitance does not follow the in-use factor, which scales the units alone,
 so the in-use spread rose by 0.08 % and stays below 0.6 %. The nominal spread remains
-pending. These runs simulated an earlier draft of the array's layout. On the
-array as committed, the CI run of commit 5d2fc74 read 0.4779 % in use and 1.5088 % nominal at
-tt, and a cutoff error of -0.0286 % at tt. The compare bench's delay shift at tt and 1.45 V read 0.315 ns, the standby bench
+pending. These runs simulated a copy of the array's GDS made before its script
+was committed. The CI run of commit 5d2fc74, on the committed array, read the same cutoff
+error (-0.0286 % at tt) but 0.4779 % in use and 1.5088 % nominal. The cause of the
+difference in the in-use figure was not traced. The compare bench's delay shift at tt and 1.45 V read 0.315 ns, the standby bench
 0.0092 uA, and the powerup bench -0.0285 % to -0.0289 % over its six cases, each taken at tt.
 
 16.4 Model without the array's wiring
