@@ -1145,6 +1145,24 @@ replica unit keeps its net. On a patched copy lvs passed (206 devices
 and 8 ports match), cap_ratio_extracted read -6.77 % at fast, and the tune bench read
 -6.72 % on function_typical, which the fault entry names.
 
+16.6 In-use tracking at slow on the extracted array
+---------------------------------------------------
+
+``make track-corners`` on commit 1bb30c0 read 0.6008 % peak to peak in use at slow against
+the 0.6 % of track_in_use, a row that CI runs at tt only. The same bench at slow
+(``signoff sim signoff/orchid_tune.toml track --corner slow --at use=1 --samples 0``) on a
+copy of that commit whose configuration simulated the array's schematic instead of its
+extraction read 0.506 %. The array's extraction therefore adds about 0.09 % at slow, where
+the in-use factor runs from 0.62 to 1.07 and the fixed capacitance that it does not scale
+weighs most at the smallest factor. The fixed capacitance that the row's ratio counts adds
+about 0.17 % of Crep on vrep and 0.30 % of C1 on each X node (section 15), which by
+themselves account for only about 0.02 % of spread, so the remainder is not explained yet.
+The outputs' 133 fF of bottom-plate capacitance and the virtual grounds' 31 fF load the
+op-amp, which is slowest at slow, and were not taken apart in a run. At fast the in-use
+spread read 0.4021 % (``signoff sim ... track --corner fast --at use=1``, same commit) and at
+tt 0.4779 % (CI run of commit 5d2fc74). No change to the array or the bench has been tried
+yet, and the miss stands in ``signoff/pending`` as track_in_use_slow.
+
 17. LEF views
 =============
 

@@ -160,8 +160,9 @@ code 29, t_ready_us 11.38, fc_error_pct -0.13
 in-use tracking at slow and fast, `make crossings` the crossing cases of
 `doc/crossings.rst`, `make drift` the model's warm-up drift and `make sweep` the model over
 the RC range into `doc/model_sweep.rst`. The in-use tracking, which CI runs at tt only, read
-0.56 % peak to peak at slow and 0.36 % at fast against 0.6 % in `make track-corners` on
-commit 5794009. `make track-corners` and `make crossings` fail when their signoff run
+0.6008 % peak to peak at slow, a miss that stands in `signoff/pending`, and 0.4021 % at fast
+against 0.6 % in `make track-corners` on commit 1bb30c0 (the fast run was started on its own
+after the slow one failed the target). `make track-corners` and `make crossings` fail when their signoff run
 fails or misses a row, and `make crossings` writes its table first, so it fails while the
 crossing cases listed in `signoff/pending` miss their rows.
 
