@@ -1155,8 +1155,8 @@ copy of that commit whose configuration simulated the array's schematic instead 
 extraction read 0.506 %. The array's extraction therefore adds about 0.09 % at slow, where
 the in-use factor runs from 0.62 to 1.07 and the fixed capacitance that it does not scale
 weighs most at the smallest factor. The fixed capacitance that the row's ratio counts adds
-about 0.17 % of Crep on vrep and 0.30 % of C1 on each X node (section 15), which by
-themselves account for only about 0.02 % of spread, so the remainder is not explained yet.
+about 0.17 % of Crep on vrep and 0.30 % of C1 on each X node (section 15), which by a
+first-order estimate account for only about 0.02 % of spread, so the remainder is not explained yet.
 The outputs' 133 fF of bottom-plate capacitance and the virtual grounds' 31 fF load the
 op-amp, which is slowest at slow, and were not taken apart in a run. At fast the in-use
 spread read 0.4021 % (``signoff sim ... track --corner fast --at use=1``, same commit) and at
