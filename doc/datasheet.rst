@@ -395,11 +395,6 @@ the 6-bit code (the crossings), or is a block or mode not built yet.
      - Eight folded-cascode input stages on the bias block's current each missed a
        comparator row (design failures, sections 9.4 and 12). The macro keeps three
        resistor-loaded stages, which meet every comparator row.
-   * - In-use tracking at slow (``track_in_use``, run outside CI by ``make track-corners``)
-     - 0.6008 % peak to peak (0.506 % with the array's schematic)
-     - 0.6 %
-     - The capacitor array's fixed capacitance is not scaled by the in-use factor and adds
-       about 0.09 % at slow (design failures, section 16.6). No change has been tried yet.
    * - Drawn op-amp (design review, case M3)
      - not drawn
      - locked row ``pm_filter_extracted``

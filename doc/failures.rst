@@ -1158,10 +1158,33 @@ weighs most at the smallest factor. The fixed capacitance that the row's ratio c
 about 0.17 % of Crep on vrep and 0.30 % of C1 on each X node (section 15), which by a
 first-order estimate account for only about 0.02 % of spread, so the remainder is not explained yet.
 The outputs' 133 fF of bottom-plate capacitance and the virtual grounds' 31 fF load the
-op-amp, which is slowest at slow, and were not taken apart in a run. At fast the in-use
+op-amp, which is slowest at slow, and are among the capacitors to vss taken out in one of
+the runs below. At fast the in-use
 spread read 0.4021 % (``signoff sim ... track --corner fast --at use=1``, same commit) and at
-tt 0.4779 % (CI run of commit 5d2fc74). No change to the array or the bench has been tried
-yet, and the miss stands in ``signoff/pending`` as track_in_use_slow.
+tt 0.4779 % (CI run of commit 5d2fc74).
+
+Two runs of the same bench at slow, each on a copy of Magic's extraction with some of its
+capacitors taken out and named by the macro's configuration in place of the extraction,
+split the 0.09 % up. Without the couplings between different filter nodes other than C2's
+and Cx's own (the spine's neighbours xp and outn, outn and vgp, vgn and outp, outp and xn,
+14 to 29 fF each), the spread read 0.5559 %. Without every capacitor to vss, 1.44 pF on
+vrep among them, it read 0.5777 %.
+
+16.7 Shielded spine
+-------------------
+
+The spine's order is now vgp outp vss xp xn vss outn vgn. Each pair of neighbours is either a
+capacitor's own two nets or a net beside a vss shield, and both shields are tied by a met4 jog
+to the vss line at the ring's height. The array grew to 505.3 um by 345.9 um. On commit
+1bb30c0 with this change, ``signoff run signoff/cap_core.toml`` passed (DRC, LVS, extraction,
+LEF, fault), and the caps bench read -0.0751 % at tt, -0.0669 % at slow and -0.0850 % at fast,
+where C2 gained about 15 fF on each side from its nets' new adjacency. The coupling between
+an X node and the opposite output fell from 29.1 to 13.8 fF, and that between a virtual ground
+and the opposite output from 14.1 fF to below 5 fF. The in-use spread
+(``signoff sim signoff/orchid_tune.toml track --corner CORNER --at use=1 --samples 0``) read
+0.5287 % at slow, 0.4255 % at tt and 0.3596 % at fast, so track_in_use holds at every corner
+again. In the same tree at tt, the tune bench read a cutoff error of -0.2112 %, the loop bench
+63.26 and 61.15 deg, the noise bench 41.29 uV and the THD bench -88.94 dBc.
 
 17. LEF views
 =============

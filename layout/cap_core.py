@@ -53,9 +53,11 @@ ROWS      = 14
 # scales all four capacitors alike and leaves their ratio alone.
 
 # Spine tracks from left to right. Each net's mirror sits at the mirrored
-# place, and no capacitor's two nets (vgp and outp, vgn and outn, xp and xn)
-# are neighbours, so the tracks add almost nothing to C2 and Cx.
-SPINE_NETS = ["xp", "outn", "vgp", "vgn", "outp", "xn"]
+# place. Neighbours are either a capacitor's own two nets or a net and a vss
+# shield, because a track's coupling to any other filter node (an X node to
+# an output or a virtual ground) is fixed capacitance that the in-use
+# tracking sees at every code.
+SPINE_NETS = ["vgp", "outp", "vss", "xp", "xn", "vss", "outn", "vgn"]
 SPINE      = 2 * MARGIN + len(SPINE_NETS) * TRACK + (len(SPINE_NETS) - 1) * TRACK_GAP
 AXIS       = COLUMNS // 2                # the spine lies left of this column
 
@@ -191,9 +193,13 @@ TOP_LEVEL    = 3.0                       # above the row's middle on the left
 BOTTOM_LEVEL = -7.0
 
 
-def track_x(net):
+def track_at(index):
     left = origin(AXIS - 1, 0)[0] + SIDE
-    return left + MARGIN + TRACK / 2 + SPINE_NETS.index(net) * (TRACK + TRACK_GAP)
+    return left + MARGIN + TRACK / 2 + index * (TRACK + TRACK_GAP)
+
+
+def track_x(net):
+    return track_at(SPINE_NETS.index(net))
 
 
 def spine_stubs(col, row, top, bottom):
@@ -326,8 +332,15 @@ for row in range(ROWS):
 cell_top = ring_top + EDGE
 _, y_first = middle(AXIS - 1, 2)
 track_bottom = y_first + BOTTOM_LEVEL - BAR
-for net in SPINE_NETS:
-    x = track_x(net)
+vss_x = origin(*VSS_GAP)[0] + SIDE + GAP / 2
+for index, net in enumerate(SPINE_NETS):
+    x = track_at(index)
+    if net == "vss":
+        # shield, tied at the ring's height by a met4 jog to the vss line
+        rect(MET3, x - TRACK / 2, track_bottom, x + TRACK / 2, ring_top + TRACK / 2)
+        via3(x, ring_top)
+        rect(MET4, x - BAR / 2, ring_top - BAR / 2, vss_x, ring_top + BAR / 2)
+        continue
     rect(MET3, x - TRACK / 2, track_bottom, x + TRACK / 2, cell_top)
     rect(MET3_PIN, x - TRACK / 2, cell_top - 1.0, x + TRACK / 2, cell_top)
     cell.add(gdstk.Label(net, (snap(x), snap(cell_top - 0.5)),

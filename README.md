@@ -160,9 +160,9 @@ code 29, t_ready_us 11.38, fc_error_pct -0.13
 in-use tracking at slow and fast, `make crossings` the crossing cases of
 `doc/crossings.rst`, `make drift` the model's warm-up drift and `make sweep` the model over
 the RC range into `doc/model_sweep.rst`. The in-use tracking, which CI runs at tt only, read
-0.6008 % peak to peak at slow, a miss that stands in `signoff/pending`, and 0.4021 % at fast
-against 0.6 % in `make track-corners` on commit 1bb30c0 (the fast run was started on its own
-after the slow one failed the target). `make track-corners` and `make crossings` fail when their signoff run
+0.5287 % peak to peak at slow and 0.3596 % at fast against 0.6 % (`signoff sim
+signoff/orchid_tune.toml track --corner slow --at use=1`, and the same at fast, with the
+array's shielded spine, design failures, section 16.7). `make track-corners` and `make crossings` fail when their signoff run
 fails or misses a row, and `make crossings` writes its table first, so it fails while the
 crossing cases listed in `signoff/pending` miss their rows.
 
@@ -208,10 +208,11 @@ labelled in the top cell.
 
 The capacitor array (`make layout`, layout/cap_core.py) holds the 216 units of C2p, C2n, Cx
 and Crep in 18 columns by 12 rows at a pitch of 24.21 um, inside a ring of 64 dummy units
-with both plates on vssa and a substrate tie ring. It measures 501.7 um by 345.9 um
-(173,560 um2). The filter's 68 units fill the middle 8 columns by 10 rows, astride a spine
-of six met3 tracks (xp outn vgp vgn outp xn) on the vertical axis, and the replica's 148
-units fill the rest. C2p mirrors C2n and the two orientations of Cx mirror each other across
+with both plates on vssa and a substrate tie ring. It measures 505.3 um by 345.9 um
+(174,803 um2). The filter's 68 units fill the middle 8 columns by 10 rows, astride a spine
+of eight met3 tracks (vgp outp vss xp xn vss outn vgn) on the vertical axis, and the
+replica's 148 units fill the rest. The two vss tracks shield the X nodes from the outputs,
+and every other pair of neighbours is a capacitor's own two nets. C2p mirrors C2n and the two orientations of Cx mirror each other across
 the axis, and every capacitor's centroid lies on the array's centre, so a linear gradient in
 x and in y cancels between Crep and each of C2p, C2n and Cx. Each bottom plate (met3) is on
 its capacitor's low-impedance node: C2's on the op-amp outputs, Crep's on vssa, and Cx's on
