@@ -149,12 +149,12 @@ cap_core with the other blocks as schematics, "transistors, core alone" the bank
 "model against transistors" the real-number model, fitted to block runs at the corner,
 against the macro's tuning on transistors in the same run, "RTL in Icarus, on the model" the
 logic bench, and "routed logic, stock flow" the flow bench of tune_ctrl. Every figure comes from the CI run
-of commit 5d2fc74 (``.ci/run`` on a clean clone with an empty HOME).
+of commit 921101c (``.ci/run`` on a clean clone with an empty HOME).
 
 .. include:: datasheet_figures.rst
 
 The tuned cutoff error at each corner, nominal and with five mismatch samples, is shown
-below (CI run of commit 5d2fc74).
+below (CI run of commit 921101c).
 
 .. image:: cutoff_error.png
 
@@ -257,7 +257,7 @@ whose locked row judges the block alone. Every bench of the macro simulates both
 extractions. The op-amp, the replica's switch and divider, the comparator and the bias
 block are not drawn yet, so the area of the macro is not known. The table below gives each
 drawn block's area (the bounding box of its cell) and what its row reads, from the CI run
-of commit 5d2fc74.
+of commit 921101c.
 
 .. list-table::
    :header-rows: 1
@@ -273,10 +273,10 @@ of commit 5d2fc74.
      - largest step of the extracted bank in RC product, every code, at most 1.2 %
      - 1.1348 % (fast)
    * - cap_core
-     - 501.7 um by 345.9 um
-     - 173,560 um2
+     - 505.3 um by 345.9 um
+     - 174,803 um2
      - Crep / sqrt(C2 x C1) of the extracted array against 148 / sqrt(16 x 72), within 0.3 %
-     - -0.0183 % (fast)
+     - -0.0850 % (fast)
 
 8.1 Resistor-bank core
 ----------------------
@@ -308,23 +308,26 @@ cap_core (layout/cap_core.py) holds the filter's C2p (16 units), C2n (16) and Cx
 the replica's Crep (148) in one array of 1 pF MIM units, 18 columns by 12 rows at a pitch of
 24.21 um, inside a ring of 64 dummy units whose plates are both on vssa and a substrate tie
 ring. The filter's 68 units fill the middle 8 columns by 10 rows, in runs of up to four units
-of one capacitor, astride a spine of six met3 tracks (xp outn vgp vgn outp xn) on the
-vertical axis. The replica's units fill the rest. The left half's lower five rows repeat in
+of one capacitor, astride a spine of eight met3 tracks (vgp outp vss xp xn vss outn vgn) on
+the vertical axis. The replica's units fill the rest. The left half's lower five rows repeat in
 its upper five with p and n exchanged, and the right half mirrors the left with p and n
 exchanged, so C2p mirrors C2n, the two orientations of Cx mirror each other, and the
 centroid of every capacitor lies on the array's centre. A linear gradient in x or in y then
 cancels between Crep and each of C2p, C2n and Cx. Each bottom plate (met3) is on its
 capacitor's low-impedance node: C2's on outp and outn, Crep's on vssa, and Cx's on xp for
 18 units and on xn for the other 18, so that both X nodes carry the same plate capacitance to
-the substrate. No capacitor's two nets are neighbours on the spine. Every unit, dummies too,
+the substrate. On the spine each pair of neighbours is either a capacitor's own two nets or a
+net beside a vss shield, because a coupling between other filter nodes is fixed capacitance
+that the in-use tracking sees at every code (design failures, sections 16.6 and 16.7). Every
+unit, dummies too,
 carries the same met4 cross on its top plate, because Magic counts met4 over a bottom plate
 as capacitance between the plates (about 8 fF a unit), and an identical cross scales the
 four capacitors alike.
 
-Magic adds 2,832 fF of wiring and plate capacitance to the 216 units, among it 1,441 fF from
-vrep to vssa, 131.4 fF on each C2, 304.8 fF between xp and xn and 182 fF from each X node to
-vssa (design failures, section 15). With the met4 crosses, Crep, C2 and C1 each read about
-1 % above their unit counts at tt, so the ratio moves by less than 0.02 %. The caps bench
+Magic adds 2,875 fF of wiring and plate capacitance to the 216 units, among it 1,441 fF from
+vrep to vssa, 146.8 fF on each C2, 311.9 fF between xp and xn and 196 fF from each X node to
+vssa (CI run of commit 921101c). With the met4 crosses, Crep, C2 and C1 each read about 1 %
+above their unit counts at tt, so the ratio moves by less than 0.1 %. The caps bench
 drives the extracted array at 1 MHz with the other ports held as the filter and the replica
 hold them, and the table below gives what it read.
 
@@ -337,20 +340,20 @@ hold them, and the table below gives what it read.
      - C1 (p, n)
      - Ratio error
    * - tt
-     - 149.433 pF
-     - 16.1305 pF
-     - 72.8311 pF
-     - -0.0162 %
+     - 149.434 pF
+     - 16.1458 pF
+     - 72.848 pF
+     - -0.0751 %
    * - slow (cap high)
-     - 167.857 pF
-     - 18.1222 pF
-     - 81.7942 pF
-     - -0.0144 %
+     - 167.858 pF
+     - 18.1376 pF
+     - 81.811 pF
+     - -0.0669 %
    * - fast (cap low)
-     - 132.037 pF
-     - 14.2498 pF
-     - 64.3683 pF
-     - -0.0183 %
+     - 132.038 pF
+     - 14.2652 pF
+     - 64.3851 pF
+     - -0.0850 %
 
 The array passes KLayout's and Magic's DRC, LVS with netgen (216 devices and 8 ports), its
 LEF check and the caps bench at every corner (``signoff run signoff/cap_core.toml``).

@@ -1,4 +1,4 @@
-.. Written by tools/datasheet_plots.py from the CI run of commit 5d2fc74. Do not edit.
+.. Written by tools/datasheet_plots.py from the CI run of commit 921101c. Do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -14,7 +14,7 @@
    * - Main function at typical: tuned cutoff error, whole macro
      - at least -3, at most 3
      - %
-     - -0.0286
+     - -0.2112
      - 
      - 
      - 
@@ -22,9 +22,9 @@
    * - Main function at every corner: tuned cutoff error, whole macro
      - at least -3, at most 3
      - %
-     - -0.0286
-     - -0.1967
-     - -0.2549
+     - -0.2112
+     - -0.3576
+     - -0.4637
      - 
      - transistors
    * - Cutoff within 3% of 1 MHz after tuning, every corner with mismatch
@@ -33,7 +33,7 @@
      - 
      - 
      - 
-     - -0.2447 (fast sample 1); -0.2647 (fast sample 2); -0.3772 (fast sample 3); -0.3419 (fast sample 4); -0.2076 (fast sample 5); -0.1061 (slow sample 1); -0.1999 (slow sample 2); 0.4918 (slow sample 3); -0.193 (slow sample 4); 0.2822 (slow sample 5); -0.0193 (tt sample 1); -0.008 (tt sample 2); -0.1337 (tt sample 3); -0.1038 (tt sample 4); -0.1777 (tt sample 5)
+     - -0.4598 (fast sample 1); -0.4706 (fast sample 2); -0.5818 (fast sample 3); -0.5438 (fast sample 4); -0.4178 (fast sample 5); -0.2733 (slow sample 1); -0.358 (slow sample 2); 0.3344 (slow sample 3); -0.3472 (slow sample 4); 0.1196 (slow sample 5); -0.2082 (tt sample 1); -0.1878 (tt sample 2); -0.3123 (tt sample 3); -0.2796 (tt sample 4); -0.3614 (tt sample 5)
      - transistors
    * - Stretch: cutoff within 1.5% after tuning
      - at least -1.5, at most 1.5
@@ -41,7 +41,7 @@
      - 
      - 
      - 
-     - -0.2447 (fast sample 1); -0.2647 (fast sample 2); -0.3772 (fast sample 3); -0.3419 (fast sample 4); -0.2076 (fast sample 5); -0.1061 (slow sample 1); -0.1999 (slow sample 2); 0.4918 (slow sample 3); -0.193 (slow sample 4); 0.2822 (slow sample 5); -0.0193 (tt sample 1); -0.008 (tt sample 2); -0.1337 (tt sample 3); -0.1038 (tt sample 4); -0.1777 (tt sample 5)
+     - -0.4598 (fast sample 1); -0.4706 (fast sample 2); -0.5818 (fast sample 3); -0.5438 (fast sample 4); -0.4178 (fast sample 5); -0.2733 (slow sample 1); -0.358 (slow sample 2); 0.3344 (slow sample 3); -0.3472 (slow sample 4); 0.1196 (slow sample 5); -0.2082 (tt sample 1); -0.1878 (tt sample 2); -0.3123 (tt sample 3); -0.2796 (tt sample 4); -0.3614 (tt sample 5)
      - transistors
    * - Wake-up to ready from an 8 MHz reference
      - at most 20
@@ -55,7 +55,7 @@
      - at most -60
      - dBc
      - -88.94
-     - -83.09
+     - -83.1
      - -92.8
      - 
      - transistors
@@ -63,14 +63,14 @@
      - at most -70
      - dBc
      - -88.94
-     - -83.09
+     - -83.1
      - -92.8
      - 
      - transistors
    * - Output noise integrated to 1 MHz, from .noise
      - at most 150
      - uV
-     - 41.32
+     - 41.29
      - 
      - 
      - 
@@ -78,17 +78,17 @@
    * - Phase margin of the filter loop
      - at least 55
      - deg
-     - 63.05
-     - 66.29
-     - 60.02
+     - 63.26
+     - 66.51
+     - 60.22
      - 
      - transistors
    * - Phase margin of the common-mode feedback loop
      - at least 50
      - deg
-     - 61.18
-     - 61.01
-     - 60.94
+     - 61.15
+     - 60.98
+     - 60.92
      - 
      - transistors
    * - Active power, both supplies
@@ -134,9 +134,9 @@
    * - Model cutoff against transistors at the same corner and code
      - at least -1, at most 1
      - %
-     - -0.3744
-     - -0.3767
-     - -0.2192
+     - -0.2857
+     - -0.2988
+     - -0.1169
      - 
      - model against transistors
    * - Self-checking bench of the tuning logic, failures
@@ -190,7 +190,7 @@
    * - Replica crossing time times lpf cutoff over all 64 codes, peak to peak, -3 dB from DC (DR4)
      - at most 0.6
      - %
-     - 1.509
+     - 1.512
      - 
      - 
      - 
@@ -201,14 +201,14 @@
      - 
      - 
      - 
-     - 0.4779 (tt use=1)
+     - 0.4255 (tt use=1)
      - transistors
    * - Tuned cutoff after both supplies ramp over 20 us with pd held low (DR1)
      - at least -3, at most 3
      - %
-     - -0.0286
-     - -0.1976
-     - -0.2549
+     - -0.2112
+     - -0.3586
+     - -0.4637
      - 
      - transistors
    * - Tuned cutoff with vddd rising last, and after a dip on vddd alone (R2)
@@ -217,7 +217,7 @@
      - 
      - 
      - 
-     - -0.0285 (tt order=1); -0.0286 (tt order=2)
+     - -0.2112 (tt order=1); -0.2112 (tt order=2)
      - transistors
    * - Tuned cutoff after both supplies stall at 1.56 V through the tuning and then rise to 1.62 V
      - at least -3, at most 3
@@ -225,7 +225,7 @@
      - 
      - 
      - 
-     - -0.1966 (slow order=3)
+     - -0.3576 (slow order=3)
      - transistors
    * - Tuned cutoff after both supplies ramp over 20 us, vdda at 1.98 V and vddd at 1.62 V (M6)
      - at least -3, at most 3
@@ -233,7 +233,7 @@
      - 
      - 
      - 
-     - -0.2552 (fast vddd=1.62)
+     - -0.464 (fast vddd=1.62)
      - transistors
    * - Falls of ready after a 100 mV, 50 ns dip on vddd once tuned (M6)
      - at most 0
@@ -257,7 +257,7 @@
      - 
      - 
      - 
-     - -0.0286 (tt pulse=1)
+     - -0.2112 (tt pulse=1)
      - transistors
    * - Rises of ready over the run with pd raised for 1 us in the third SAR period: one complete tuning
      - at least 1, at most 1
@@ -271,7 +271,7 @@
      - at least -1.5, at most 1.5
      - ns
      - 0.01
-     - 0.637
+     - 0.638
      - -0.296
      - 
      - transistors
@@ -281,7 +281,7 @@
      - 
      - 
      - 
-     - 1.012 (slow vdd=1.45 vddd=1.45)
+     - 1.013 (slow vdd=1.45 vddd=1.45)
      - transistors
    * - Comparator input offset, 3 sigma on both sides of the mean (DR3)
      - at least -1.5, at most 1.5
@@ -294,7 +294,7 @@
    * - Change of vhalf from the release to the crossing in the first deciding period, after the 4 us settle (DR9)
      - at most 1
      - mV
-     - 0.2414
+     - 0.2415
      - 0.3074
      - 0.0493
      - 
@@ -400,7 +400,7 @@
      - us
      - 0.1673
      - 0.3145
-     - 0.1045
+     - 0.1046
      - 
      - transistors
    * - Model's final code against the transistors' code (R4)
