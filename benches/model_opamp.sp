@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* model_opamp.sp    op-amp gain in the filter, MIM unit and array
+* model_opamp.sp    op-amp gain in the filter, and the MIM unit
 * ------------------------------------------------------------------------
 * Run by tools/model_bench.py, which puts the corner's header and cells
 * ahead of this text.
@@ -38,20 +38,8 @@ xcln  ln    0     sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 vmim  mtop  0     dc 0 ac 1
 xmim  mtop  0     mim_unit
 
-* ------------------------------------------------------------------------
-* the capacitor array alone, its ports held as the filter holds them
-* ------------------------------------------------------------------------
-vaxp  axp   0     dc {vdd/2} ac 0
-vaxn  axn   0     dc {vdd/2} ac 0
-vagp  agp   0     dc {vdd/2} ac 0
-vagn  agn   0     dc {vdd/2} ac 0
-vaop  aop   0     dc {vdd/2} ac 0
-vaon  aon   0     dc {vdd/2} ac 0
-varep arep  0     dc {vdd/2} ac 0
-xarr  axp   axn   agp   agn  aop  aon  arep 0 cap_core
-
 .control
-save ap an vgp vgn vmim#branch axp axn aop aon vaxp#branch vaxn#branch vagp#branch vagn#branch
+save ap an vgp vgn vmim#branch
 
 ac lin 1 10 10
 let amp = (v(ap) - v(an))/(v(vgn) - v(vgp))
@@ -66,29 +54,6 @@ let c_unit = -imag(i(vmim))/(2*pi*1e6)
 echo "amp_re = $&amp_re"
 echo "amp_im = $&amp_im"
 echo "c_unit = $&c_unit"
-
-* C1 of each half, X nodes driven differentially
-alter vaxp acmag = 0.5
-alter vaxn acmag = 0.5
-alter @vaxn[acphase] = 180
-ac lin 1 1meg 1meg
-let c1p_array = imag(-i(vaxp)/v(axp))/(2*pi*1e6)
-let c1n_array = imag(-i(vaxn)/v(axn))/(2*pi*1e6)
-echo "c1p_array = $&c1p_array"
-echo "c1n_array = $&c1n_array"
-alter vaxp acmag = 0
-alter vaxn acmag = 0
-
-* C2 of each half, from its output to its virtual ground
-alter vaop acmag = 1
-ac lin 1 1meg 1meg
-let c2p_array = imag(i(vagp)/v(aop))/(2*pi*1e6)
-echo "c2p_array = $&c2p_array"
-alter vaop acmag = 0
-alter vaon acmag = 1
-ac lin 1 1meg 1meg
-let c2n_array = imag(i(vagn)/v(aon))/(2*pi*1e6)
-echo "c2n_array = $&c2n_array"
 .endc
 
 .end

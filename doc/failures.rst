@@ -1117,9 +1117,13 @@ The model bench took C2 and Cx as the unit counts of spice/cap_core.spice times 
 simulated unit, while its replica capacitance comes from a transient on the simulated
 netlist. On the extracted array the filter's capacitance grew by about 1 % and the model's
 did not, and the model's cutoff against the transistors moved from -0.3047 % (CI run of
-commit dd87065) to +0.4389 % (``model``, tt, code 30 on both). The op-amp deck of the model
-bench now holds a second cap_core with its ports held by sources, as the caps bench does,
-and the model takes C2 and half of C1 from it as the mean of both halves. The bench fails
+commit dd87065) to +0.4389 % (``model``, tt, code 30 on both). The model bench now runs the
+caps bench's deck (benches/caps.sp) on the simulated array, and the model takes C2 and half
+of C1 from it as the mean of both halves. A first form of this held a second cap_core in
+the op-amp deck with the caps bench's measurement written again, and was replaced by the
+caps deck itself. On commit fb7b92a with that change, the model bench at tt
+(``signoff sim signoff/orchid_tune.toml model --corner tt --samples 0``) read -0.2857 % with
+C2 = 16.146 pF and Cx = 36.424 pF, as the CI run of commit 921101c read with the first form. The bench fails
 when a half lies more than 5 % from its drawn units. The next run gave -0.3744 % at tt with
 C2 = 16.131 pF and Cx = 36.416 pF in the model, and the same code 30 on both.
 

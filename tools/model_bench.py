@@ -192,7 +192,8 @@ BANK_FIGURES = ["r_switch"] + [f"g_{bank}_{code}" for bank in ("lpf", "rep")
 REPLICA_CODES = (0, 63)
 REPLICA_FIGURES = ["v_offset"] + [f"{name}_{code}" for code in REPLICA_CODES
                                   for name in ("t_dis_ns", "t_charge_ns", "t_comp_ns", "vhalf", "slope_v_ns")]
-OPAMP_FIGURES = ["a0", "amp_re", "amp_im", "c_unit", "c1p_array", "c1n_array", "c2p_array", "c2n_array"]
+OPAMP_FIGURES = ["a0", "amp_re", "amp_im", "c_unit"]
+ARRAY_HALVES = ["c1p", "c1n", "c2p", "c2n"]
 
 
 def replica_params(figures, bank, vdda):
@@ -259,7 +260,10 @@ def block_params(header, netlist, folder, vdda, temp):
     unit = opamp_figures["c_unit"]
     if not 0.5e-12 < unit < 2e-12:
         raise BenchError(f"MIM unit {unit} F")
-    c2, cx = array_capacitances(opamp_figures, c2_units * unit, cx_units * unit)
+    caps_log = run_spice("benches/caps.sp", header, netlist, folder, "caps")
+    caps_figures = read_figures(caps_log, [f"{half}_pf" for half in ARRAY_HALVES])
+    array = {f"{half}_array": caps_figures[f"{half}_pf"] * 1e-12 for half in ARRAY_HALVES}
+    c2, cx = array_capacitances(array, c2_units * unit, cx_units * unit)
     params = {**bank, **replica, **opamp, "c2": c2, "cx": cx, "f_tone": TONE_HZ, "temp": temp}
     return params, unit
 
