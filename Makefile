@@ -10,6 +10,7 @@ RTL     := rtl/tune_ctrl.sv
 COSIM   := build/rtl/tune_ctrl_cosim.vvp
 GDS     := build/gds/rbank_core.gds
 CAP_GDS := build/gds/cap_core.gds
+AMP_GDS := build/gds/opamp_fd.gds
 MAGIC   := build/extracted/rbank_core.spice
 FRINGE  := build/fringe/ready
 CORNERS := signoff/orchid_tune.toml crossings/crossings.toml
@@ -54,13 +55,16 @@ gmid: $(VENV)/ready
 # ------------------------------------------------------------------------
 # drawn core
 # ------------------------------------------------------------------------
-layout: $(GDS) $(CAP_GDS)
+layout: $(GDS) $(CAP_GDS) $(AMP_GDS)
 
 $(GDS): layout/rbank_core.py tools/gen_rbank.py $(VENV)/ready
 	$(PYTHON) layout/rbank_core.py $@
 
 $(CAP_GDS): layout/cap_core.py $(VENV)/ready
 	$(PYTHON) layout/cap_core.py $@
+
+$(AMP_GDS): layout/opamp_fd.py $(VENV)/ready
+	$(PYTHON) layout/opamp_fd.py $@
 
 # The configuration signs off on the netlist made from this one below, so
 # Magic's own is asked for with that entry emptied.
@@ -77,18 +81,20 @@ $(FRINGE): $(MAGIC) tools/core_netlist.py $(CORNERS) signoff/*.limits.toml $(VEN
 # ------------------------------------------------------------------------
 # LEF views of the drawn blocks
 # ------------------------------------------------------------------------
-BLOCKS   := rbank_core cap_core
+BLOCKS   := rbank_core cap_core opamp_fd
 LEF      := $(BLOCKS:%=build/lef/%.lef)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # pin directions and uses, every other port inout and analog
 rbank_core_PINS := -input "c0 c1 c2 c3 c4 c5 cb0 cb1 cb2 cb3 cb4 cb5" -power vdd -ground vss
 cap_core_PINS   := -ground vss
+opamp_fd_PINS   := -input pd -power vdd -ground vss
 
 lef: $(LEF)
 
 build/lef/rbank_core.lef: spice/rbank.spice
 build/lef/cap_core.lef:   spice/cap_core.spice
+build/lef/opamp_fd.lef:   spice/opamp_fd.spice
 
 $(LEF): build/lef/%.lef: build/gds/%.gds tools/lef_write.tcl
 	mkdir -p build/lef
@@ -101,6 +107,7 @@ PYTHON_EXE ?= python3
 
 doc/rbank_core_layout.png: SIZE := 560 700
 doc/cap_core_layout.png:   SIZE := 720 500
+doc/opamp_fd_layout.png:   SIZE := 600 500
 
 $(BLOCKS:%=doc/%_layout.png): doc/%_layout.png: build/gds/%.gds
 	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); \
@@ -168,6 +175,7 @@ check: preflight fringe lef test
 	status=0; \
 	signoff run signoff/rbank_core.toml || status=1; \
 	signoff run signoff/cap_core.toml || status=1; \
+	signoff run signoff/opamp_fd.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 

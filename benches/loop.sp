@@ -34,8 +34,7 @@ vc5   c5    0     {vdd}
 vcblo cblo  0     {vdd}
 vcb5  cb5   0     0
 
-xcore vgn   vgp   ap    an   cmfb ib pd vdd 0 opamp_core
-xcmfb outp  outn  cmfb  ib   pd   vdd 0 opamp_cmfb
+xamp  vgn   vgp   ap    an   outp outn ib pd vdd 0 opamp_fd
 xcap  xp    xn    vgp   vgn  outp outn vrep  0 cap_core
 xbank inp   inn   xp    xn   vgp  vgn  outp outn vrep
 +     clo clo clo clo clo c5  cblo cblo cblo cblo cblo cb5  vdd 0 rbank_core

@@ -18,8 +18,7 @@ vcm   cm    0     {vdd/2}
 rmp   cm    inp   100
 rmn   cm    inn   100
 
-xcore vgn   vgp   ap    an   cmfb ib pd vdd 0 opamp_core
-xcmfb outp  outn  cmfb  ib   pd   vdd 0 opamp_cmfb
+xamp  vgn   vgp   ap    an   outp outn ib pd vdd 0 opamp_fd
 xcap  xp    xn    vgp   vgn  outp outn vrep  0 cap_core
 xbank inp   inn   xp    xn   vgp  vgn  outp outn vrep
 +     0 0 0 0 0 vdd  vdd vdd vdd vdd vdd 0  vdd 0 rbank_core

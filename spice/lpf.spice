@@ -4,7 +4,7 @@
 
 .subckt lpf vgp vgn outp outn ib pd vdd vss
 
-* each half inverts from its virtual ground
-xamp  vgn vgp outp outn ib pd vdd vss opamp_fd
+* each half inverts from its virtual ground; the CMFB senses the outputs
+xamp  vgn vgp outp outn outp outn ib pd vdd vss opamp_fd
 
 .ends lpf

@@ -2,12 +2,13 @@
 * opamp_fd.spice    two-stage Miller op-amp with CMFB
 * ------------------------------------------------------------------------
 
-* The amplifier and its CMFB are separate subcircuits so that the loop
-* testbench can break both loops at the second-stage outputs.
+* The CMFB senses the outputs through pins of its own, vsp and vsm, which
+* the lpf joins to vop and vom. A bench can then break both loops at the
+* outputs on the drawn and extracted op-amp as on this schematic.
 
-.subckt opamp_fd vip vim vop vom ib pd vdd vss
+.subckt opamp_fd vip vim vop vom vsp vsm ib pd vdd vss
 xcore vip vim vop vom cmfb ib pd vdd vss opamp_core
-xcmfb vop vom cmfb ib pd vdd vss opamp_cmfb
+xcmfb vsp vsm cmfb ib pd vdd vss opamp_cmfb
 .ends opamp_fd
 
 * ------------------------------------------------------------------------
@@ -82,11 +83,12 @@ xsfb  cmfb   pdb    vdd    vdd sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  a
 xsrf  cmref  pdb    vdd    vdd sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xsrc  vref   pd     vss    vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* output sense, 60 kohm per side with a 0.2 pF bypass
+* output sense, 60 kohm per side with a 0.2 pF bypass whose bottom plate
+* sits on the output
 xrsp  vop    sense  vss        sky130_fd_pr__res_high_po   w=0.69 l=126
 xrsm  vom    sense  vss        sky130_fd_pr__res_high_po   w=0.69 l=126
-xcsp  vop    sense             sky130_fd_pr__cap_mim_m3_1  w=9.85 l=9.85
-xcsm  vom    sense             sky130_fd_pr__cap_mim_m3_1  w=9.85 l=9.85
+xcsp  sense  vop               sky130_fd_pr__cap_mim_m3_1  w=9.85 l=9.85
+xcsm  sense  vom               sky130_fd_pr__cap_mim_m3_1  w=9.85 l=9.85
 
 * error pair, tail 5 x ib
 xm8   tailcm ib     vss    vss sky130_fd_pr__nfet_01v8     w=20   l=0.5  nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
