@@ -113,7 +113,7 @@ def single(gate, drain, source):
 DUMMY   = [("vss", "vss", "vss")]
 DUMMY_P = [("vdd", "vdd", "vdd")]
 
-# second-stage sinks, ABBA with one AB left over (centroids 0.1 finger apart)
+# second-stage sinks, ABBA with one AB left over (centroids 0.13 finger apart)
 SINKS = {"a": ("ib", "vop", "vss"), "b": ("ib", "vom", "vss")}
 # input pair in common centroid, then the tail with the bias diode at its end
 PAIR  = {"a": ("vip", "n1p", "tail"), "b": ("vim", "n1m", "tail")}
