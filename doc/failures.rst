@@ -1227,3 +1227,63 @@ added by a line of its own for each block. In a tree without build/gds/cap_core.
 pattern did not apply and the schematic's line counted as a rule without a recipe. The rule
 is now a static pattern rule over the listed blocks, and the same command stops with
 ``No rule to make target 'build/gds/cap_core.gds'`` (exit status 2).
+
+18. Drawn op-amp
+================
+
+layout/opamp_fd.py draws opamp_fd in eight rows over met2 channels. From the bottom these
+are the second-stage sinks, the input pair with the tail and the bias diode, the CMFB's error
+pair with its tail, the small power-down and start-up nfets and pfets, the first-stage loads
+with the CMFB diodes, the second-stage sources and the resistors, with the four MIMs above
+the top channel. Each transistor row stands in its own tap ring. Nets of more than one channel
+and the ports run up met3 trunks at the left side. The checks below were run with
+``make build/gds/opamp_fd.gds`` followed by ``signoff extract signoff/opamp_fd.toml opamp_fd``
+or ``signoff run signoff/opamp_fd.toml --only drc,lvs,pex -v``. The fixes are in commit
+dc875ec.
+
+The drawn and extracted op-amp in the loop bench
+(``signoff sim signoff/opamp_fd.toml loop --corner tt --samples 0 -j 1``) reads a
+differential phase margin (pm_dm_deg) of 61.52 deg and a common-mode one (pm_cm_deg) of
+60.49 deg at tt, against 63.26 and 61.15 deg on the schematic. Magic extracts 920.9 fF of
+wiring, of which 31 fF lie between the first-stage nodes n1p and n1m, whose drain stubs
+alternate along the input pair's row. Only tt was run on the extraction.
+
+The fault tests/faults/opamp_input_finger_swapped.patch, applied to a copy of the tree and
+followed by ``make build/gds/opamp_fd.gds`` and ``signoff run signoff/opamp_fd.toml --only
+lvs``, fails LVS with xm1p at W=110 and xm1m at W=130 against 120 um each. Its rerun of the
+loop row under ``signoff run`` was not made here.
+
+18.1 Gate stubs across source stubs
+-----------------------------------
+
+The first match of the first draft (``signoff extract signoff/opamp_fd.toml opamp_fd``)
+stopped with ``the ports ib and vss are shorted (that net is the substrate's)``. The channel
+above the sinks holds two nets with stubs from both sides, ib (the sinks' gates below, the
+bias diode's drain above) and vss (the dummies' gates below, the tail's sources above). In
+the order first taken, ib's gate stubs rose past vss's track to their own, and met the
+tail's source stubs coming down at the same x. The script now tries every order of such
+middle tracks and takes one where no gate stub passes a source or drain stub of another net,
+and it stops with an error if two stubs of different nets still meet.
+
+18.2 Top-plate leads and stubs of one net
+-----------------------------------------
+
+The first DRC run failed in two places. KLayout's capm.2b_a, capm.11 and m3.3cd and Magic's
+capm.11 and met3.3d flagged every MIM's top-plate lead, whose met3 landing pad for the via3
+sat 0.35 um below the bottom plate. The pad now sits 1.45 um clear of the capm (capm.11 asks
+1.34 um in Magic). KLayout's m1.2, via.2 and via.1a_b and Magic's met1.2 and via spacing
+flagged stubs of one net that came down to one track 0.005 to 0.3 um apart, such as a dummy
+gate rising from one row and a dummy source falling from the next. Their vias overlapped
+and their met1 left notches. Stubs of one net within the met1 spacing are now filled between
+and share one via.
+
+18.3 Dummies left floating
+--------------------------
+
+The next LVS run failed with ``nfet_01v8_lvt: 6 in the layout, 4 in the schematic`` and
+``port vss lacks 1 nfet_01v8 source/drain``. The shared via of 18.2 was omitted for any stub
+within 0.45 um of another via on its track, but the met1 fill was drawn only below 0.40 um,
+so a few dummy sources were left floating and those dummies were kept as devices. A via is
+now shared only below 0.32 um, the via spacing, where the fill is always drawn. The same
+debugging showed the pfet dummies with gate, source and drain on vss inside the vdd n-well,
+which no check refuses. They are tied to vdd instead.
