@@ -12,6 +12,7 @@ GDS     := build/gds/rbank_core.gds
 CAP_GDS := build/gds/cap_core.gds
 AMP_GDS := build/gds/opamp_fd.gds
 MAGIC   := build/extracted/rbank_core.spice
+AMP_PEX := build/extracted/opamp_fd.spice
 FRINGE  := build/fringe/ready
 CORNERS := signoff/orchid_tune.toml crossings/crossings.toml
 PDK_ROOT ?= /opt/pdk
@@ -71,11 +72,16 @@ $(AMP_GDS): layout/opamp_fd.py $(VENV)/ready
 $(MAGIC): $(GDS) spice/rbank.spice
 	signoff extract -D extracted= signoff/rbank_core.toml rbank_core
 
-# Magic's extraction with the poly's perimeter capacitance, one for each corner
+$(AMP_PEX): $(AMP_GDS) spice/opamp_fd.spice
+	signoff extract signoff/opamp_fd.toml opamp_fd
+
+# Magic's extractions with the poly's perimeter capacitance and the fingers
+# merged, one for each corner
 fringe: $(FRINGE)
 
-$(FRINGE): $(MAGIC) tools/core_netlist.py $(CORNERS) signoff/*.limits.toml $(VENV)/ready
+$(FRINGE): $(MAGIC) $(AMP_PEX) tools/core_netlist.py $(CORNERS) signoff/*.limits.toml $(VENV)/ready
 	$(PYTHON) tools/core_netlist.py $(MAGIC) 'build/fringe/{corner}/rbank_core_extracted.spice' $(CORNERS)
+	$(PYTHON) tools/core_netlist.py $(AMP_PEX) 'build/fringe/{corner}/opamp_fd_extracted.spice' $(CORNERS)
 	touch $@
 
 # ------------------------------------------------------------------------

@@ -80,8 +80,10 @@ xordy   lrdy vssd vssd vddd vddd ready  sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------
 * Routes between the blocks, 0.1 fF/um of met2 with fringe over a 400 um
 * square macro. The extraction of the capacitor array carries the filter's
-* nodes and vrep, and that of the drawn core the code lines' runs past the
-* banks, so neither has a load here.
+* nodes and vrep, that of the drawn core the code lines' runs past the
+* banks, and that of the op-amp its own wiring, so none of these has a
+* load here. iop and pd_a still run from the bias block and the pd buffer
+* to the op-amp and the other blocks.
 cwip    inp    vssa  40f
 cwin    inn    vssa  40f
 cwhalf  vhalf  vssa  20f

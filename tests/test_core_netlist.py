@@ -141,6 +141,15 @@ def test_fingers_in_parallel_merge():
     assert "l=0.5" in lines[2] and "nf=1" in lines[2]
 
 
+def test_dummy_wholly_on_one_net_is_left_out():
+    lines = fringe.merge_fingers([
+        "X1 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=1.44 pd=8.72 as=89.37 ps=544.04 w=4 l=0.5",
+        "X2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 ad=1.08 pd=6.36 as=50.2 ps=300.1 w=6 l=0.2",
+        "X3 vss ib vom vss sky130_fd_pr__nfet_01v8 ad=0.72 pd=4.36 as=0.72 ps=4.36 w=4 l=0.5",
+        "X4 vom vss vss vss sky130_fd_pr__nfet_01v8 ad=0.72 pd=4.36 as=0.72 ps=4.36 w=4 l=0.5"])
+    assert [line.split()[0] for line in lines] == ["X3", "X4"]
+
+
 def test_device_without_junctions_is_refused():
     with pytest.raises(fringe.FringeError):
         fringe.merge_fingers(["X1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15"])

@@ -19,7 +19,8 @@ device with their widths and junctions summed and nf set to their count, as LVS 
 A device whose drain and source share a net (the dummy channels on vrep) takes its junctions
 from the drawn cell instead, nf + 1 strips of diffusion, each counted once. Magic puts the
 whole net's diffusion on one source of such a device, which would count every junction on the
-net a second time.
+net a second time. A dummy with all four terminals on one net (the op-amp's row-end fingers)
+is left out, since none of its charge can move and its junctions lie on its own body.
 
     python3 tools/core_netlist.py NETLIST OUT CONFIG [CONFIG ...]
 
@@ -156,6 +157,8 @@ def merge_fingers(lines):
         if missing or any(key not in {"w", "l", "ad", "as", "pd", "ps", "nf"} for key in values):
             raise FringeError(f"{fields[0]}: cannot merge a device with {sorted(values)}")
         drain, gate, source, body = fields[1:5]
+        if drain == gate == source == body:
+            continue
         key = (tuple(sorted((drain, source))), gate, body, model, values["l"])
         if key not in groups:
             groups[key] = []
