@@ -131,11 +131,6 @@ ROWS = [
     ("n", [(4.0, 0.5, False, DUMMY),
            (4.0, 0.5, False, units("abba" * 7 + "ab", SINKS)),
            (4.0, 0.5, False, DUMMY)]),
-    ("n", [(5.0, 0.5, True, DUMMY),
-           (5.0, 0.5, True, units("abba" * 6, PAIR)),
-           (5.0, 0.5, True, DUMMY),
-           (4.0, 0.5, False, units("ttttt", TAIL) + single("ib", "ib", "vss")),
-           (4.0, 0.5, False, DUMMY)]),
     ("n", [(6.0, 0.5, True, DUMMY),
            (6.0, 0.5, True, units("srrs" * 4, ERROR)),
            (6.0, 0.5, True, DUMMY),
@@ -144,37 +139,44 @@ ROWS = [
     # power-down and start-up nfets
     ("n", [(0.5, 0.15, False, single("pd", "pdb_core", "vss")),
            (1.0, 0.15, False, single("pd", "ib", "vss")),
-           (0.42, 1.0, False, single("det", "n1p", "vss")),
            (1.0, 0.5, False, single("vop", "det", "vss")),
            (0.42, 0.15, False, single("pd", "det", "vss")),
            (1.0, 0.5, False, single("vom", "det", "vss")),
-           (0.42, 1.0, False, single("det", "n1m", "vss")),
            (0.5, 0.15, False, single("pd", "pdb_cmfb", "vss")),
            (1.0, 0.15, False, single("pd", "vref", "vss")),
            (1.0, 0.15, False, single("pdb_cmfb", "rbot", "vss"))]),
     # power-down and start-up pfets
     ("p", [(1.0, 0.15, False, single("pd", "pdb_core", "vdd")),
-           (1.0, 0.15, False, single("pdb_core", "n1p", "vdd")),
-           (1.0, 0.15, False, single("pdb_core", "n1m", "vdd")),
            (0.42, 20.0, False, single("pd", "det", "vdd")),
            (1.0, 0.15, False, single("pd", "pdb_cmfb", "vdd")),
            (1.0, 0.15, False, single("pdb_cmfb", "cmfb", "vdd")),
            (1.0, 0.15, False, single("pdb_cmfb", "cmref", "vdd")),
            (2.0, 0.15, False, single("pd", "rtop", "vdd"))]),
-    ("p", [(5.5, 0.25, False, DUMMY_P),
+    # The rows that touch n1p and n1m stand together below the resistors,
+    # so these nets reach three channels close to each other and need no trunk.
+    ("n", [(0.42, 1.0, False, single("det", "n1p", "vss")),
+           (5.0, 0.5, True, DUMMY),
+           (5.0, 0.5, True, units("abba" * 6, PAIR)),
+           (5.0, 0.5, True, DUMMY),
+           (0.42, 1.0, False, single("det", "n1m", "vss")),
+           (4.0, 0.5, False, units("ttttt", TAIL) + single("ib", "ib", "vss")),
+           (4.0, 0.5, False, DUMMY)]),
+    ("p", [(1.0, 0.15, False, single("pdb_core", "n1p", "vdd")),
+           (5.5, 0.25, False, DUMMY_P),
            (5.5, 0.25, False, units("absrba", LOADS)),
-           (5.5, 0.25, False, DUMMY_P)]),
+           (5.5, 0.25, False, DUMMY_P),
+           (1.0, 0.15, False, single("pdb_core", "n1m", "vdd"))]),
     ("p", [(6.0, 0.2, False, DUMMY_P),
            (6.0, 0.2, False, units("abba" * 8, DRIVE)),
            (6.0, 0.2, False, DUMMY_P)]),
     # sense, nulling and reference resistors: (width, segments, length, ends)
     ("r", [(0.35, 1, SEGMENT, ("vss", "vss")),
-           (0.69, 7, SEGMENT, ("vsp", "sense")),
            (1.41, 1, 6.6, ("n1p", "zp")),
+           (0.69, 7, SEGMENT, ("vsp", "sense")),
            (0.35, 10, SEGMENT, ("rtop", "vref")),
            (0.35, 10, SEGMENT, ("vref", "rbot")),
-           (1.41, 1, 6.6, ("n1m", "zm")),
            (0.69, 7, SEGMENT, ("vsm", "sense")),
+           (1.41, 1, 6.6, ("n1m", "zm")),
            (0.35, 1, SEGMENT, ("vss", "vss"))]),
 ]
 
@@ -381,7 +383,9 @@ for channel, net, _, _, _ in pins:
     reach.setdefault(channel, [])
     if net not in reach[channel]:
         reach[channel].append(net)
-heights = {c: 2 * MARGIN + TRACK * len(nets) for c, nets in reach.items()}
+FIRST_STAGE = ("n1p", "n1m")
+heights = {c: 2 * MARGIN + TRACK * (len(nets) + 2 * sum(n in FIRST_STAGE for n in nets))
+           for c, nets in reach.items()}
 
 pins.clear()
 drawing = True
@@ -396,7 +400,8 @@ channel_y, cell_top = place(heights, 0.0)
 # meet. Nets of more than one channel, and every port, run up met3 trunks
 # at the left side.
 spread = [net for net in {n for nets in reach.values() for n in nets}
-          if net in PORTS or sum(net in nets for nets in reach.values()) > 1]
+          if net in PORTS or sum(net in nets for nets in reach.values()) > 1
+          if net not in FIRST_STAGE]
 trunks = ["vss", "vdd"] + [n for n in PORTS if n not in ("vss", "vdd")] + \
          sorted(n for n in spread if n not in PORTS)
 x_left = -3.0
@@ -406,6 +411,10 @@ for net in trunks:
     x_left -= width / 2
     trunk_x[net] = (x_left, width)
     x_left -= width / 2 + (TRUNK - 0.4)
+
+# n1p and n1m join their channels by a met3 link dropped from the nulling
+# resistor's head, clear of the trunks, to keep their wiring short.
+link_x = {net: x for c, net, x, _, _ in pins if net in FIRST_STAGE and c == len(ROWS) - 1}
 
 span = {}
 stubs = []
@@ -417,6 +426,10 @@ for channel, nets in reach.items():
         below = any(y < middle for y in ys)
         above = any(y > middle for y in ys)
         return (0 if below and not above else 1 if below else 2)
+
+    def neighbours(order):
+        """First-stage nets on adjacent tracks."""
+        return sum(1 for a, b in zip(order, order[1:]) if {a, b} == set(FIRST_STAGE))
 
     def clashes(order):
         """Gate stubs that pass a source or drain stub of another net."""
@@ -434,8 +447,38 @@ for channel, nets in reach.items():
     both = [net for net in ordered if rank(net) == 1]
     first = ordered.index(both[0]) if both else 0
     ordered = min((ordered[:first] + list(order) + ordered[first + len(both):]
-                   for order in itertools.permutations(both)), key=clashes)
-    for i, net in enumerate(ordered):
+                   for order in itertools.permutations(both)),
+                  key=lambda order: (clashes(order), neighbours(order)))
+
+    # A quiet net between n1p and n1m where their stubs let one pass
+    if neighbours(ordered):
+        low = min(ordered.index(net) for net in FIRST_STAGE)
+        for quiet in ("vdd", "vss", "ib", "vref"):
+            if quiet not in ordered:
+                continue
+            trial = [net for net in ordered if net != quiet]
+            trial.insert(low + 1 - (ordered.index(quiet) < low), quiet)
+            if not clashes(trial) and not neighbours(trial):
+                ordered = trial
+                break
+
+    # n1p and n1m at the two ends of their group, an empty track either side
+    for group in (0, 2):
+        members = [net for net in ordered if rank(net) == group]
+        if all(net in members for net in FIRST_STAGE):
+            others = [net for net in members if net not in FIRST_STAGE]
+            start = ordered.index(members[0])
+            ordered[start:start + len(members)] = ["n1p"] + others + ["n1m"]
+    slots = []
+    for net in ordered:
+        if net in FIRST_STAGE and slots and slots[-1] is not None:
+            slots.append(None)
+        slots.append(net)
+        if net in FIRST_STAGE:
+            slots.append(None)
+    for i, net in enumerate(slots):
+        if net is None:
+            continue
         y_track = channel_y[channel] + MARGIN + TRACK / 2 + TRACK * i
         xs = []
         for c, n, x, y_pin, layer in pins:
@@ -448,6 +491,10 @@ for channel, nets in reach.items():
             else:
                 rect(MET3, x - 0.3, y_track - 0.2, x + 0.3, y_pin)
                 square(VIA2, x, y_track, 0.2)
+        if net in FIRST_STAGE:
+            xs.append(link_x[net])
+            square(VIA2, link_x[net], y_track, 0.2)
+            span.setdefault(net, []).append(y_track)
         if net in trunk_x:
             x, width = trunk_x[net]
             xs += [x - width / 2 + 0.2, x + width / 2 - 0.2]
@@ -474,6 +521,10 @@ for i, (x, low, high, net, y_track) in enumerate(stubs):
 
 # trunks, ports labelled at the bottom end
 for net, ys in span.items():
+    if net in FIRST_STAGE:
+        x = link_x[net]
+        rect(MET3, x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+        continue
     x, width = trunk_x[net]
     rect(MET3, x - width / 2, min(ys) - 0.3, x + width / 2, max(ys) + 0.3)
     if net in PORTS:
