@@ -55,6 +55,7 @@ RES_GAP   = 0.40                         # poly to poly between segments
 CAP_GAP   = 3.00                         # capm to capm
 BAR       = 0.60                         # met4 cross on a top plate
 PORTS = "vip vim vop vom vsp vsm ib pd vdd vss".split()
+FIRST_STAGE = ("n1p", "n1m")
 
 cell = gdstk.Cell("opamp_fd")
 drawing = False
@@ -226,6 +227,7 @@ def mos_row(index, kind, islands, x, y):
         if lvt:
             rect(LVTN, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
         rect(NPC, x0, y1 + 0.27, x1, y1 + 0.75)
+        contacts = []
         for j, (gate, left, right) in enumerate(fingers):
             g = x0 + SD + j * (length + SD)
             middle = g + length / 2
@@ -236,17 +238,30 @@ def mos_row(index, kind, islands, x, y):
             rect(LI, middle - 0.085, y1 + 0.3, middle + 0.085, y1 + 0.65)
             square(MCON, middle, y1 + 0.475, 0.17)
             rect(MET1, middle - STUB_W / 2, y1 + 0.3, middle + STUB_W / 2, y1 + 0.65)
-            pins.append((index + 1, gate, middle, y1 + 0.3, "m1"))
+            contacts.append((gate, middle))
             if j + 1 < len(fingers):
                 assert right == fingers[j + 1][1], (gate, right)
+
+        # Neighbouring n1p or n1m gates share one bar and one stub, which
+        # leaves the two nets' stubs far apart.
+        for gate, run in itertools.groupby(contacts, key=lambda contact: contact[0]):
+            positions = [position for _, position in run]
+            if gate in FIRST_STAGE:
+                rect(MET1, positions[0] - STUB_W / 2, y1 + 0.3, positions[-1] + STUB_W / 2, y1 + 0.65)
+                positions = [(positions[0] + positions[-1]) / 2]
+            for position in positions:
+                pins.append((index + 1, gate, position, y1 + 0.3, "m1"))
+        # Columns of an island that holds n1p or n1m keep their met1 to the
+        # bottom end, so the first-stage drains meet no met1 along the gates.
         nets = [fingers[0][1]] + [right for _, _, right in fingers]
+        top = y0 + 0.6 if width > 2 and set(nets) & set(FIRST_STAGE) else y1 + 0.03
         for j, net in enumerate(nets):
             xs = x0 + SD / 2 + j * (length + SD)
             column(LICON, xs, y0 + 0.06, y1 - 0.06, 0.17, 0.34)
             rect(LI, xs - 0.085, y0 - 0.04, xs + 0.085, y1 + 0.04)
-            column(MCON, xs, y0 + 0.06, y1 - 0.06, 0.17, 0.36)
-            rect(MET1, xs - STUB_W / 2, y0, xs + STUB_W / 2, y1 + 0.03)
-            pins.append((index, net, xs, y1 + 0.03, "m1"))
+            column(MCON, xs, y0 + 0.06, min(y1, top) - 0.06, 0.17, 0.36)
+            rect(MET1, xs - STUB_W / 2, y0, xs + STUB_W / 2, top)
+            pins.append((index, net, xs, top, "m1"))
         x_in = x1 + ISLAND
     x_out = x_in - ISLAND + RING_GAP
     right = x_out + RING
@@ -383,7 +398,6 @@ for channel, net, _, _, _ in pins:
     reach.setdefault(channel, [])
     if net not in reach[channel]:
         reach[channel].append(net)
-FIRST_STAGE = ("n1p", "n1m")
 heights = {c: 2 * MARGIN + TRACK * (len(nets) + 2 * sum(n in FIRST_STAGE for n in nets))
            for c, nets in reach.items()}
 
@@ -462,13 +476,17 @@ for channel, nets in reach.items():
                 ordered = trial
                 break
 
-    # n1p and n1m at the two ends of their group, an empty track either side
+    # n1p and n1m next to the row that they come from, a quiet net between
+    # them and an empty track either side
     for group in (0, 2):
         members = [net for net in ordered if rank(net) == group]
         if all(net in members for net in FIRST_STAGE):
             others = [net for net in members if net not in FIRST_STAGE]
+            quiet = [net for net in ("vss", "vdd", "ib", "vref") if net in others][:1]
+            others = [net for net in others if net not in quiet]
             start = ordered.index(members[0])
-            ordered[start:start + len(members)] = ["n1p"] + others + ["n1m"]
+            near = ["n1p"] + quiet + ["n1m"]
+            ordered[start:start + len(members)] = near + others if group == 0 else others + near
     slots = []
     for net in ordered:
         if net in FIRST_STAGE and slots and slots[-1] is not None:
