@@ -391,49 +391,11 @@ def place(heights, origin_y):
     return channel_y, y + max(side for side, _, _ in CAPS)
 
 
-# first pass: the nets that reach each channel
-place({}, 0.0)
-reach = {}
-for channel, net, _, _, _ in pins:
-    reach.setdefault(channel, [])
-    if net not in reach[channel]:
-        reach[channel].append(net)
-heights = {c: 2 * MARGIN + TRACK * (len(nets) + 2 * sum(n in FIRST_STAGE for n in nets))
-           for c, nets in reach.items()}
-
-pins.clear()
-drawing = True
-channel_y, cell_top = place(heights, 0.0)
-
 # ------------------------------------------------------------------------
-# channels and trunks
+# track order in a channel
 # ------------------------------------------------------------------------
-# Each net that reaches a channel gets its own met2 track there. Gates
-# come up from the row below to the lower tracks, sources and drains come
-# down from the row above to the upper ones, so their met1 stubs never
-# meet. Nets of more than one channel, and every port, run up met3 trunks
-# at the left side.
-spread = [net for net in {n for nets in reach.values() for n in nets}
-          if net in PORTS or sum(net in nets for nets in reach.values()) > 1
-          if net not in FIRST_STAGE]
-trunks = ["vss", "vdd"] + [n for n in PORTS if n not in ("vss", "vdd")] + \
-         sorted(n for n in spread if n not in PORTS)
-x_left = -3.0
-trunk_x = {}
-for net in trunks:
-    width = RAIL if net in ("vss", "vdd") else 0.4
-    x_left -= width / 2
-    trunk_x[net] = (x_left, width)
-    x_left -= width / 2 + (TRUNK - 0.4)
-
-# n1p and n1m join their channels by a met3 link dropped from the nulling
-# resistor's head, clear of the trunks, to keep their wiring short.
-link_x = {net: x for c, net, x, _, _ in pins if net in FIRST_STAGE and c == len(ROWS) - 1}
-
-span = {}
-stubs = []
-for channel, nets in reach.items():
-    middle = channel_y[channel] + heights[channel] / 2
+def track_order(channel, nets, middle):
+    """Tracks of a channel from the bottom, None where one is left empty."""
 
     def rank(net):
         ys = [y for c, n, _, y, _ in pins if c == channel and n == net]
@@ -482,7 +444,7 @@ for channel, nets in reach.items():
         members = [net for net in ordered if rank(net) == group]
         if all(net in members for net in FIRST_STAGE):
             others = [net for net in members if net not in FIRST_STAGE]
-            quiet = [net for net in ("vss", "vdd", "ib", "vref") if net in others][:1]
+            quiet = [net for net in ("tail", "vss", "vdd", "ib", "vref") if net in others][:1]
             others = [net for net in others if net not in quiet]
             start = ordered.index(members[0])
             near = ["n1p"] + quiet + ["n1m"]
@@ -494,6 +456,56 @@ for channel, nets in reach.items():
         slots.append(net)
         if net in FIRST_STAGE:
             slots.append(None)
+    while slots and slots[-1] is None:
+        slots.pop()
+    while slots and slots[0] is None:
+        slots.pop(0)
+    return slots
+
+
+# first pass: the nets that reach each channel
+first_y, _ = place({}, 0.0)
+reach = {}
+for channel, net, _, _, _ in pins:
+    reach.setdefault(channel, [])
+    if net not in reach[channel]:
+        reach[channel].append(net)
+heights = {c: 2 * MARGIN + TRACK * len(track_order(c, nets, first_y[c] + MARGIN))
+           for c, nets in reach.items()}
+
+pins.clear()
+drawing = True
+channel_y, cell_top = place(heights, 0.0)
+
+# ------------------------------------------------------------------------
+# channels and trunks
+# ------------------------------------------------------------------------
+# Each net that reaches a channel gets its own met2 track there. Gates
+# come up from the row below to the lower tracks, sources and drains come
+# down from the row above to the upper ones, so their met1 stubs never
+# meet. Nets of more than one channel, and every port, run up met3 trunks
+# at the left side.
+spread = [net for net in {n for nets in reach.values() for n in nets}
+          if net in PORTS or sum(net in nets for nets in reach.values()) > 1
+          if net not in FIRST_STAGE]
+trunks = ["vss", "vdd"] + [n for n in PORTS if n not in ("vss", "vdd")] + \
+         sorted(n for n in spread if n not in PORTS)
+x_left = -3.0
+trunk_x = {}
+for net in trunks:
+    width = RAIL if net in ("vss", "vdd") else 0.4
+    x_left -= width / 2
+    trunk_x[net] = (x_left, width)
+    x_left -= width / 2 + (TRUNK - 0.4)
+
+# n1p and n1m join their channels by a met3 link dropped from the nulling
+# resistor's head, clear of the trunks, to keep their wiring short.
+link_x = {net: x for c, net, x, _, _ in pins if net in FIRST_STAGE and c == len(ROWS) - 1}
+
+span = {}
+stubs = []
+for channel, nets in reach.items():
+    slots = track_order(channel, nets, channel_y[channel] + heights[channel] / 2)
     for i, net in enumerate(slots):
         if net is None:
             continue
