@@ -1287,3 +1287,82 @@ so a few dummy sources were left floating and those dummies were kept as devices
 now shared only below 0.32 um, the via spacing, where the fill is always drawn. The same
 debugging showed the pfet dummies with gate, source and drain on vss inside the vdd n-well,
 which no check refuses. They are tied to vdd instead.
+
+18.4 Wiring on the first-stage nodes
+------------------------------------
+
+Once the macro's benches simulated the op-amp's extraction (``make fringe``), the loop bench
+(``signoff sim signoff/orchid_tune.toml loop --corner C --samples 0 -j 1``) read a
+differential phase margin (pm_dm_deg, the worst of codes 0, 32 and 63) of 56.63 deg at tt
+and 53.51 deg at fast, against 63.26 deg with the op-amp's schematic, so pm_filter (at
+least 55 deg) failed at fast. Runs of the same bench at tt on edited copies of
+build/fringe/tt/opamp_fd_extracted.spice split the loss as the table shows.
+
+==============================================  =============
+Capacitors of the extraction                    pm_dm (deg)
+==============================================  =============
+all kept                                        56.63
+every wiring capacitor removed                  62.96
+every capacitor on n1p or n1m removed           62.56
+n1p to n1m (30.8 fF) removed                    59.04
+n1p to n1m moved to ground                      57.79
+n1p and n1m to vdd and vss removed              57.83
+n1p and n1m to the tail removed                 57.27
+==============================================  =============
+
+The first-stage nodes n1p and n1m carried 106.4 and 102.2 fF of wiring, 30.8 fF of it
+between them, so each side saw 137.2 fF in differential mode. Through the 1.6 kohm nulling
+resistor this makes a pole near the loop's unity-gain frequency (140 to 200 MHz). The two
+nets reached five channels, because the rows that touch them were spread over the height of
+the block. They ran up adjacent met3 trunks at the left side over about 100 um, and in two
+channels their met2 tracks lay 0.18 um apart over about 45 um and on to the trunks.
+
+The floorplan now keeps those rows together. From the bottom the rows are the sinks, the
+error pair with its tail, the power-down and start-up nfets and pfets, the input pair with
+its tail, the bias diode and xskp/xskm, the first-stage loads with the CMFB diodes and
+xs1p/xs1m, the second-stage sources and the resistors. The nulling resistors stand at the
+two ends of the resistor row, so n1p and n1m reach only the channels below the input pair,
+below the loads and below the resistors. A met3 link dropped from each nulling resistor's
+head joins them (n1p at the left, n1m at the right), and neither net has a trunk. Further
+changes in layout/opamp_fd.py are listed below.
+
+- In every channel a quiet net (the tail below the input pair, vdd elsewhere) runs between
+  n1p and n1m, and an empty track lies on either side of each.
+- The n1 tracks take the slots nearest the row that they come from, and each channel is
+  exactly as tall as its track order needs.
+- In the input pair's and the loads' islands the source and drain columns carry met1 only
+  over their bottom 0.6 um, so no drain meets a met1 column along the gates.
+- Neighbouring second-stage gates of one net share a met1 bar and a single stub, 9 stubs
+  for n1p and 8 for n1m in place of 32 each.
+
+The matching is unchanged (common centroid, interdigitation, dummies, tap rings and the
+mirrored resistors and capacitors). The block is 90.5 by 141.1 um. DRC (KLayout and Magic),
+LVS, pex and the LEF check pass (``make build/gds/opamp_fd.gds build/lef/opamp_fd.lef`` and
+``signoff run signoff/opamp_fd.toml --only drc,lvs,pex,lef -v``). Magic extracts 894.9 fF of
+wiring in all. The table gives the first-stage wiring of each step, summed by partner net
+from build/extracted/opamp_fd.spice, and the loop bench after ``make fringe``.
+
+===============================  =============  ========  ========  =========  ===========  =========
+Step                             n1p, n1m       n1p-n1m   DM load   pm_dm tt   pm_dm fast   pm_cm tt
+                                 (fF)           (fF)      (fF)      (deg)      (deg)        (deg)
+===============================  =============  ========  ========  =========  ===========  =========
+previous floorplan               106.4, 102.2   30.8      137.2     56.63      53.51
+rows together, links, spacing    69.1, 67.1     7.5       76.6      58.91      55.84        58.76
+short drain met1                 59.8, 58.6     7.5       67.3      59.35      56.29        58.74
+shared gate stubs                56.6, 53.2     4.0       60.6      59.70      56.65        58.76
+exact channels, tail between     53.3, 52.1     4.0       57.3      59.79      56.75        58.91
+===============================  =============  ========  ========  =========  ===========  =========
+
+With the last layout pm_cm_deg is 58.28 deg at fast. pm_filter is now met at both corners.
+The same bench on edited copies of the last extraction, with every capacitor on n1p or n1m
+removed, reads 62.55 deg at tt and 59.60 deg at fast, so the remaining 57.3 fF still costs
+2.8 deg at both corners. Most of it lies inside the rows. Magic's extraction of the
+second-stage sources' row alone gives each gate net about 7 fF to the sources and drains,
+3.7 fF to the n-well and 1.4 fF to the neighbouring gates, and the input pair's row alone
+gives each drain net 5.0 fF to the tail and 3.0 fF to the gates and the ring. Only tt and
+fast were run.
+
+The fault tests/faults/opamp_input_finger_swapped.patch, applied to a copy of the tree and
+followed by ``make build/gds/opamp_fd.gds`` and ``signoff run signoff/opamp_fd.toml --only
+lvs``, still fails LVS with xm1p at W=110 and xm1m at W=130. In the same way
+tests/faults/opamp_sink_width.patch passes LVS with the sinks at 3 fingers a side.
