@@ -255,13 +255,30 @@ def mos_row(index, kind, islands, x, y):
         # bottom end, so the first-stage drains meet no met1 along the gates.
         nets = [fingers[0][1]] + [right for _, _, right in fingers]
         top = y0 + 0.6 if width > 2 and set(nets) & set(FIRST_STAGE) else y1 + 0.03
+
+        # Where the first-stage drains share an island with one source net
+        # only, the sources join in an li strap below the diffusion. A source
+        # between two drains of one net keeps no met1, and a bar across it
+        # takes both drains to one stub.
+        shared = set(nets) - set(FIRST_STAGE)
+        strap = shared.pop() if top < y1 and len(shared) == 1 else None
+        joined = {j for j, net in enumerate(nets) if net == strap and 0 < j < len(nets) - 1
+                  and nets[j - 1] == nets[j + 1]}
+        if strap:
+            rect(LI, x0 + SD / 2 - 0.085, y0 - 0.55, x1 - SD / 2 + 0.085, y0 - 0.25)
+        pitch = length + SD
         for j, net in enumerate(nets):
-            xs = x0 + SD / 2 + j * (length + SD)
+            xs = x0 + SD / 2 + j * pitch
             column(LICON, xs, y0 + 0.06, y1 - 0.06, 0.17, 0.34)
-            rect(LI, xs - 0.085, y0 - 0.04, xs + 0.085, y1 + 0.04)
+            rect(LI, xs - 0.085, y0 - (0.55 if net == strap else 0.04), xs + 0.085, y1 + 0.04)
+            if j in joined:
+                rect(MET1, xs - pitch - STUB_W / 2, y0, xs + pitch + STUB_W / 2, y0 + 0.3)
+                pins.append((index, nets[j - 1], xs, y0 + 0.3, "m1"))
+                continue
             column(MCON, xs, y0 + 0.06, min(y1, top) - 0.06, 0.17, 0.36)
             rect(MET1, xs - STUB_W / 2, y0, xs + STUB_W / 2, top)
-            pins.append((index, net, xs, top, "m1"))
+            if j - 1 not in joined and j + 1 not in joined:
+                pins.append((index, net, xs, top, "m1"))
         x_in = x1 + ISLAND
     x_out = x_in - ISLAND + RING_GAP
     right = x_out + RING
