@@ -1334,11 +1334,14 @@ changes in layout/opamp_fd.py are listed below.
   over their bottom 0.6 um, so no drain meets a met1 column along the gates.
 - Neighbouring second-stage gates of one net share a met1 bar and a single stub, 9 stubs
   for n1p and 8 for n1m in place of 32 each.
+- The input pair's sources join in an li strap below the diffusion. A source between two
+  drains of one net keeps no met1, and a met1 bar across it takes both drains to one stub,
+  7 stubs for n1p and 6 for n1m in place of 12 each.
 
 The matching is unchanged (common centroid, interdigitation, dummies, tap rings and the
 mirrored resistors and capacitors). The block is 90.5 by 141.1 um. DRC (KLayout and Magic),
 LVS, pex and the LEF check pass (``make build/gds/opamp_fd.gds build/lef/opamp_fd.lef`` and
-``signoff run signoff/opamp_fd.toml --only drc,lvs,pex,lef -v``). Magic extracts 894.9 fF of
+``signoff run signoff/opamp_fd.toml --only drc,lvs,pex,lef -v``). Magic extracts 893.7 fF of
 wiring in all. The table gives the first-stage wiring of each step, summed by partner net
 from build/extracted/opamp_fd.spice, and the loop bench after ``make fringe``.
 
@@ -1351,16 +1354,17 @@ rows together, links, spacing    69.1, 67.1     7.5       76.6      58.91      5
 short drain met1                 59.8, 58.6     7.5       67.3      59.35      56.29        58.74
 shared gate stubs                56.6, 53.2     4.0       60.6      59.70      56.65        58.76
 exact channels, tail between     53.3, 52.1     4.0       57.3      59.79      56.75        58.91
+pair sources strapped            50.7, 50.0     3.8       54.5      59.89      56.85        58.88
 ===============================  =============  ========  ========  =========  ===========  =========
 
-With the last layout pm_cm_deg is 58.28 deg at fast. pm_filter is now met at both corners.
+With the last layout pm_cm_deg is 58.24 deg at fast. pm_filter is now met at both corners.
 The same bench on edited copies of the last extraction, with every capacitor on n1p or n1m
-removed, reads 62.55 deg at tt and 59.60 deg at fast, so the remaining 57.3 fF still costs
-2.8 deg at both corners. Most of it lies inside the rows. Magic's extraction of the
+removed, reads 62.54 deg at tt and 59.60 deg at fast, so the remaining 54.5 fF still costs
+2.7 deg at tt and 2.8 deg at fast. Most of it lies inside the rows. Magic's extraction of the
 second-stage sources' row alone gives each gate net about 7 fF to the sources and drains,
-3.7 fF to the n-well and 1.4 fF to the neighbouring gates, and the input pair's row alone
-gives each drain net 5.0 fF to the tail and 3.0 fF to the gates and the ring. Only tt and
-fast were run.
+3.7 fF to the n-well and 1.4 fF to the neighbouring gates. The input pair's row alone,
+before its sources were strapped, gave each drain net 5.0 fF to the tail and 3.0 fF to the
+gates and the ring. Only tt and fast were run.
 
 The fault tests/faults/opamp_input_finger_swapped.patch, applied to a copy of the tree and
 followed by ``make build/gds/opamp_fd.gds`` and ``signoff run signoff/opamp_fd.toml --only
