@@ -294,10 +294,15 @@ name their runs in the design failures (sections 12 to 14) and in the README's r
        the replica's and the filter's units in a common-centroid order, a ring of dummy
        units and each bottom plate on its low-impedance node. Every bench of the macro
        simulates its extraction beside the extracted rbank_core, and the estimated wire
-       loads on its nets are gone from the top level. The op-amp is not drawn yet.
+       loads on its nets are gone from the top level. The op-amp, opamp_fd
+       (layout/opamp_fd.py), is drawn with a common-centroid input pair and error pair,
+       interdigitated second-stage halves and loads, dummy fingers, tap rings, and its
+       Miller capacitors, nulling resistors and sense network mirrored between the two
+       halves. Every bench of the macro that holds the op-amp simulates its extraction.
      - ``signoff/cap_core.toml``: DRC, LVS, extraction, LEF and the locked row
        ``cap_ratio_extracted`` at every corner, and the fault ``vrep_exit_shorted``;
-       ``opamp_fd`` in ``signoff/pending``
+       ``signoff/opamp_fd.toml``: DRC, LVS, extraction, LEF and the locked row
+       ``pm_filter_extracted`` at every corner, and the fault ``opamp_input_finger_swapped``
    * - M4
      - The tuned cutoff drifts by -0.055 %/K, and a retune moves the filter's banks
        through the whole search while the signal passes.

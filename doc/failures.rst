@@ -1231,27 +1231,27 @@ is now a static pattern rule over the listed blocks, and the same command stops 
 18. Drawn op-amp
 ================
 
-layout/opamp_fd.py draws opamp_fd in eight rows over met2 channels. From the bottom these
-are the second-stage sinks, the input pair with the tail and the bias diode, the CMFB's error
-pair with its tail, the small power-down and start-up nfets and pfets, the first-stage loads
-with the CMFB diodes, the second-stage sources and the resistors, with the four MIMs above
-the top channel. Each transistor row stands in its own tap ring. Nets of more than one channel
-and the ports run up met3 trunks at the left side. The checks below were run with
-``make build/gds/opamp_fd.gds`` followed by ``signoff extract signoff/opamp_fd.toml opamp_fd``
-or ``signoff run signoff/opamp_fd.toml --only drc,lvs,pex -v``. The fixes are in commit
-dc875ec.
+layout/opamp_fd.py draws opamp_fd in eight rows over met2 channels, each transistor row in
+its own tap ring, with the four MIMs above the top channel. The first draft (commit
+dc875ec) placed the rows from the bottom as the second-stage sinks, the input pair with the
+tail and the bias diode, the CMFB's error pair with its tail, the small power-down and
+start-up nfets and pfets, the first-stage loads with the CMFB diodes, the second-stage
+sources and the resistors, and ran every net of more than one channel up met3 trunks at the
+left side. Section 18.4 gives the order that replaced it. The checks below, up to section
+18.4, were run on that draft with ``make build/gds/opamp_fd.gds`` followed by ``signoff
+extract signoff/opamp_fd.toml opamp_fd`` or ``signoff run signoff/opamp_fd.toml --only
+drc,lvs,pex -v``.
 
-The drawn and extracted op-amp in the loop bench
-(``signoff sim signoff/opamp_fd.toml loop --corner tt --samples 0 -j 1``) reads a
+On that draft the op-amp's own loop bench (``signoff sim signoff/opamp_fd.toml loop
+--corner tt --samples 0 -j 1``, Magic's netlist, the other blocks as schematics) read a
 differential phase margin (pm_dm_deg) of 61.52 deg and a common-mode one (pm_cm_deg) of
-60.49 deg at tt, against 63.26 and 61.15 deg on the schematic. Magic extracts 920.9 fF of
-wiring, of which 31 fF lie between the first-stage nodes n1p and n1m, whose drain stubs
-alternate along the input pair's row. Only tt was run on the extraction.
+60.49 deg at tt. With every block as its schematic the same bench reads 68.98 and 63.24 deg
+(``--schematic``), so the draft's wiring cost about 7 deg, as section 18.4 finds in the
+macro's bench.
 
 The fault tests/faults/opamp_input_finger_swapped.patch, applied to a copy of the tree and
 followed by ``make build/gds/opamp_fd.gds`` and ``signoff run signoff/opamp_fd.toml --only
-lvs``, fails LVS with xm1p at W=110 and xm1m at W=130 against 120 um each. Its rerun of the
-loop row under ``signoff run`` was not made here.
+lvs``, fails LVS with xm1p at W=110 and xm1m at W=130 against 120 um each.
 
 18.1 Gate stubs across source stubs
 -----------------------------------
@@ -1370,3 +1370,67 @@ The fault tests/faults/opamp_input_finger_swapped.patch, applied to a copy of th
 followed by ``make build/gds/opamp_fd.gds`` and ``signoff run signoff/opamp_fd.toml --only
 lvs``, still fails LVS with xm1p at W=110 and xm1m at W=130. In the same way
 tests/faults/opamp_sink_width.patch passes LVS with the sinks at 3 fingers a side.
+
+19. Benches on the drawn op-amp
+===============================
+
+19.1 Loops broken inside the op-amp
+-----------------------------------
+
+The loop and model benches broke the filter and CMFB loops at the second-stage outputs by
+placing opamp_core and opamp_cmfb as two instances, with a Tian probe between the
+amplifier's outputs and the nodes that the filter and the CMFB's sense resistors load. A
+drawn op-amp is one flat cell, in which the output node holds the second stage, the Miller
+capacitor and the CMFB's sense resistors together, so neither loop could be broken on its
+extraction. The CMFB now senses the outputs through two pins of its own, vsp and vsm, which
+the lpf joins to vop and vom. Both benches place one opamp_fd with its outputs on the probe's
+amplifier side and vsp, vsm on the load side. On the schematic the loop bench read the same
+figures before and after the change, 63.26 and 61.15 deg at tt (``signoff sim
+signoff/orchid_tune.toml loop --corner tt`` on commit 0706816).
+
+19.2 Fingers as devices
+-----------------------
+
+Magic extracts each of the op-amp's 261 fingers as a device of its own, against 33 devices
+in the schematic. With that netlist the tune bench took 235 s at tt, against 147 s with the
+op-amp's schematic in a run started at the same time (``signoff sim signoff/orchid_tune.toml
+tune --corner tt --at pulse=0``). The macro's configuration now takes the op-amp's
+extraction through tools/core_netlist.py, as it takes the resistor core's, which merges
+parallel fingers and adds the poly's perimeter capacitance of its resistors. It also leaves
+out a dummy whose four terminals share one net, since no charge can move in it. The tune
+bench then took 130 s and read the same cutoff to 0.002 %. On the first draft the loop
+bench read the same phase margins on Magic's own netlist and on the merged one (56.63 deg
+at tt).
+
+19.3 Nulling resistor on the extracted op-amp
+---------------------------------------------
+
+Before the floorplan of section 18.4, the value of the nulling resistor was tried as a
+circuit fix for the phase margin lost on the first-stage nodes, by changing its length in
+copies of the extraction. 1.0, 1.2, 2.0 and 2.5 kohm (l of 4.0, 5.0, 8.5 and 10.5 um) read
+52.31, 54.49, 56.74 and 54.44 deg at tt, against 56.63 deg at 1.6 kohm, and 1.0 and 1.2 kohm
+read 49.65 and 51.65 deg at fast against 53.51 deg (``signoff sim signoff/orchid_tune.toml
+loop``). The schematic's 1.6 kohm stays, since the resistor and the first-stage capacitance
+form a pole near the loop's unity-gain frequency and a larger resistor lowers it.
+
+19.4 Sink-width fault on the schematic alone
+--------------------------------------------
+
+The fault tests/faults/opamp_sink_width.patch narrowed the second-stage sinks in the
+schematic alone. Once the benches simulate the op-amp's extraction, such a patch no longer
+reaches them. It now narrows the sinks in the layout script too, so LVS still matches, and
+the fault builds with ``make layout fringe``. On a patched copy of the first draft's tree the
+loop bench read 25.13 deg at tt (``signoff sim signoff/orchid_tune.toml loop --corner tt``).
+
+19.5 Row on cells without a layout
+----------------------------------
+
+The first configuration of the op-amp listed the bias block, the capacitor array and the
+banks as cells with no layout beside opamp_fd, so that the macro's loop bench found them.
+``signoff run signoff/opamp_fd.toml`` then failed pm_filter_extracted with ``bias, cap_core,
+rbank_core has no layout yet; met on the schematic``, since a row is signed off only on
+extracted netlists. The configuration now lists opamp_fd alone, and its bench,
+benches/opamp_loop.sp, includes the three schematics itself ahead of the macro's loop
+bench. The row then read 64.97 deg at tt (``signoff sim signoff/opamp_fd.toml loop
+--corner tt``) and held at every corner, at 61.69 deg at fast (``signoff run
+signoff/opamp_fd.toml``, SIGNOFF PASS).

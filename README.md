@@ -23,7 +23,7 @@ seven periods of 625 ns (one reference period of discharge and four of charge ea
                      | vg, out |                                        | vrep
               +------+---------+-----+                       +----------v-----------+
               | lpf: opamp_fd + CMFB |--> outp/outn          | replica: Mdis,       |
-              | (schematic)          |                       | vdd/2 divider        |
+              | (drawn)              |                       | vdd/2 divider        |
               +----------^-----------+                       +----------|-----------+
                          | iop                                          | vrep, vhalf
               +----------+-----------+                       +----------v-----------+
@@ -37,8 +37,9 @@ seven periods of 625 ns (one reference period of discharge and four of charge ea
                                        code[5:0] (and complements) ----> all 7 banks
 ```
 
-rbank_core and cap_core are drawn and extracted. The other analog blocks are simulated as
-their schematics, and tune_ctrl is synthesised and placed by the stock flow.
+rbank_core, cap_core and the op-amp opamp_fd are drawn and extracted. The other analog
+blocks are simulated as their schematics, and tune_ctrl is synthesised and placed by the
+stock flow.
 
 ## Results
 
@@ -145,7 +146,7 @@ Two commands on a fresh machine, from the project's root:
 
 ```
 make tune     # the whole macro wakes and tunes at typical, nominal sample
-make check    # unit tests, the logic test and signoff run on the three configurations in signoff/
+make check    # unit tests, the logic test and signoff run on the four configurations in signoff/
 ```
 
 `make tune` builds what it needs (a Python virtual environment under build/, the logic, the
@@ -187,8 +188,13 @@ source share that net, take their junction areas from their drawn strips, each c
 where Magic gives one finger the whole net's area. The capacitor array, cap_core, is
 simulated as Magic extracts it (capacitance only), and the caps bench of
 `signoff/cap_core.toml` reads the ratio of its replica and filter capacitances on that
-extraction. The other blocks are simulated as their schematics under spice/, with junction
-areas and the top level's estimated wire loads between blocks.
+extraction. The op-amp, opamp_fd, is simulated as Magic extracts it with the same two
+changes as the core (perimeter capacitance of its resistors, fingers merged) and with the
+dummies whose four terminals share one net left out. `signoff/opamp_fd.toml` signs it off
+on Magic's own extraction, with the loop bench reading the filter loop's phase margin on
+it beside the schematics of the other blocks. The other blocks are simulated as their
+schematics under spice/, with junction areas and the top level's estimated wire loads
+between blocks.
 
 ## Layout
 
@@ -230,9 +236,10 @@ obstruction. Pins take the directions and uses below.
 | Block | Pins | Direction | Use |
 |---|---|---|---|
 | rbank_core | c0 to c5, cb0 to cb5 | input | signal |
-| rbank_core | vdd | inout | power |
-| rbank_core, cap_core | vss | inout | ground |
-| rbank_core, cap_core | every other port | inout | analog |
+| opamp_fd | pd | input | signal |
+| rbank_core, opamp_fd | vdd | inout | power |
+| rbank_core, cap_core, opamp_fd | vss | inout | ground |
+| rbank_core, cap_core, opamp_fd | every other port | inout | analog |
 
 The lef check of each block's configuration judges the abstract against the layout.
 
