@@ -177,12 +177,19 @@ logic-test:
 	python3 tools/logic_bench.py --strict --out build/logic
 
 # Every configuration runs, and a failure of one does not hide the next.
+# The drawn blocks' runs go beside the macro's, whose benches keep every
+# core busy only after their drawn checks, and each log is printed whole
+# once all have ended.
+CHECKED := rbank_core cap_core opamp_fd orchid_tune
+
 check: preflight fringe lef test
-	status=0; \
-	signoff run signoff/rbank_core.toml || status=1; \
-	signoff run signoff/cap_core.toml || status=1; \
-	signoff run signoff/opamp_fd.toml || status=1; \
-	signoff run $(CONFIG) || status=1; \
+	mkdir -p build/check
+	status=0; jobs=""; \
+	for name in $(CHECKED); do \
+	  signoff run signoff/$$name.toml > build/check/$$name.log 2>&1 & jobs="$$jobs $$!"; \
+	done; \
+	for job in $$jobs; do wait $$job || status=1; done; \
+	for name in $(CHECKED); do cat build/check/$$name.log; done; \
 	exit $$status
 
 clean:
