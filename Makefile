@@ -177,19 +177,20 @@ logic-test:
 	python3 tools/logic_bench.py --strict --out build/logic
 
 # Every configuration runs, and a failure of one does not hide the next.
-# The drawn blocks' runs go beside the macro's, whose benches keep every
-# core busy only after their drawn checks, and each log is printed whole
-# once all have ended.
-CHECKED := rbank_core cap_core opamp_fd orchid_tune
+# The drawn blocks' configurations run side by side, each log printed whole
+# once all three have ended, and the macro's, whose benches fill every core,
+# runs after them.
+DRAWN := rbank_core cap_core opamp_fd
 
 check: preflight fringe lef test
 	mkdir -p build/check
 	status=0; jobs=""; \
-	for name in $(CHECKED); do \
+	for name in $(DRAWN); do \
 	  signoff run signoff/$$name.toml > build/check/$$name.log 2>&1 & jobs="$$jobs $$!"; \
 	done; \
 	for job in $$jobs; do wait $$job || status=1; done; \
-	for name in $(CHECKED); do cat build/check/$$name.log; done; \
+	for name in $(DRAWN); do cat build/check/$$name.log; done; \
+	signoff run $(CONFIG) || status=1; \
 	exit $$status
 
 clean:

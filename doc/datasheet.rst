@@ -31,7 +31,7 @@ common code of all seven banks in seven periods of 625 ns.
                         | vg, out |                                     | vrep
                  +------+---------+-----+                    +----------v-----------+
                  | lpf: opamp_fd + CMFB |--> outp/outn       | replica: Mdis,       |
-                 | (schematic)          |                    | vdd/2 divider        |
+                 | (drawn)              |                    | vdd/2 divider        |
                  +----------^-----------+                    +----------|-----------+
                             | iop                                       | vrep, vhalf
                  +----------+-----------+                    +----------v-----------+
@@ -144,17 +144,17 @@ The table below gives every row of the specification and the project's own rows,
 its limit and its figure at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast
 (ff, 1.98 V, 105 C, low R and C). Rows taken at other conditions (a supply order, a stalled
 supply, 1.45 V, mismatch samples) show their figures under Other conditions. The source
-"transistors" means ngspice runs of the macro on the drawn and extracted rbank_core and
-cap_core with the other blocks as schematics, "transistors, core alone" the bank bench on the extracted core,
+"transistors" means ngspice runs of the macro on the drawn and extracted rbank_core,
+cap_core and opamp_fd with the other blocks as schematics, "transistors, core alone" the bank bench on the extracted core,
 "model against transistors" the real-number model, fitted to block runs at the corner,
 against the macro's tuning on transistors in the same run, "RTL in Icarus, on the model" the
 logic bench, and "routed logic, stock flow" the flow bench of tune_ctrl. Every figure comes from the CI run
-of commit 921101c (``.ci/run`` on a clean clone with an empty HOME).
+of commit 2863a97 (``.ci/run`` on a clean clone with an empty HOME).
 
 .. include:: datasheet_figures.rst
 
 The tuned cutoff error at each corner, nominal and with five mismatch samples, is shown
-below (CI run of commit 921101c).
+below (CI run of commit 2863a97).
 
 .. image:: cutoff_error.png
 
@@ -189,6 +189,12 @@ at either extreme every ramp crosses far from the sample edge, so neither figure
 decision there, and the cutoff is set by the end of the code's range. Active power reads
 3.16 mW and 3.20 mW at the cases with vdda at 1.98 V, against a limit of 3 mW that the
 specification gives at typical only.
+
+These cases were run before the op-amp was drawn. The loop bench alone was run again at
+the seven cases on the drawn and extracted op-amp (``signoff sim crossings/crossings.toml
+loop``, commit 2863a97). Both phase margins held at every case, the least being 56.48 deg for
+the filter loop (at least 55 deg) and 52.63 deg for the CMFB loop (at least 50 deg), both at
+passives_low. The other benches were not run again at the crossings.
 
 6. Drift and retune interval
 ============================
@@ -251,13 +257,13 @@ error grows by about 0.75 % for each 0.01 of RC product, reaching +6.96 % at 0.7
 8. Layout
 =========
 
-Two blocks of the analog core are drawn, each by one gdstk script under layout/ (``make
+Three blocks of the analog core are drawn, each by one gdstk script under layout/ (``make
 layout``), extracted with Magic (capacitance only) and signed off on its own configuration,
-whose locked row judges the block alone. Every bench of the macro simulates both
-extractions. The op-amp, the replica's switch and divider, the comparator and the bias
-block are not drawn yet, so the area of the macro is not known. The table below gives each
-drawn block's area (the bounding box of its cell) and what its row reads, from the CI run
-of commit 921101c.
+whose locked row judges the block alone. Every bench of the macro simulates the three
+extractions. The replica's switch and divider, the comparator and the bias block are not
+drawn yet, so the area of the macro is not known. The table below gives each drawn block's
+area (the bounding box of its cell) and what its row reads, from the CI run of commit
+2863a97.
 
 .. list-table::
    :header-rows: 1
@@ -277,6 +283,12 @@ of commit 921101c.
      - 174,803 um2
      - Crep / sqrt(C2 x C1) of the extracted array against 148 / sqrt(16 x 72), within 0.3 %
      - -0.0850 % (fast)
+   * - opamp_fd
+     - 90.5 um by 141.1 um
+     - 12,771 um2
+     - phase margin of the filter loop with the op-amp drawn and extracted and the other
+       blocks as schematics, at least 55 deg
+     - 61.69 deg (fast)
 
 8.1 Resistor-bank core
 ----------------------
@@ -360,14 +372,121 @@ LEF check and the caps bench at every corner (``signoff run signoff/cap_core.tom
 
 .. image:: cap_core_layout.png
 
-8.3 LEF views
+8.3 Op-amp
+----------
+
+opamp_fd (layout/opamp_fd.py) is drawn in seven rows of transistors and one row of
+resistors over met2 channels, with the four MIMs above the top channel. Each transistor row
+stands in its own tap ring, a p-tap ring round the nfets and an n-tap ring inside the n-well
+round the pfets. From the bottom the rows hold the second-stage sinks, the CMFB's error pair
+with its tail, the power-down and start-up nfets, the power-down and start-up pfets, the
+input pair with its tail and the bias diode, the first-stage loads with the CMFB's diodes,
+the second-stage sources and the resistors. The matching in each row is listed below.
+
+- The input pair is six ABBA groups of two fingers around a shared drain, so its two
+  halves share one centroid, with a dummy finger at each end. The start-up pull-downs of
+  n1p and n1m stand at the two ends of the row.
+- The CMFB's error pair is four SRRS groups, and its diodes sit in the middle of the
+  first-stage loads (ABSRBA), so the 1:2 mirror shares one centre. The power-down pull-ups
+  of n1p and n1m stand at the two ends of that row.
+- The second-stage sources are eight ABBA groups. The sinks are seven ABBA groups and one
+  AB group (15 units a side), so their centroids lie 0.13 finger apart.
+- The nulling resistors stand at the two ends of the resistor row, and the sense resistors
+  (seven segments of 18 um) and the reference divider (ten segments a side) are mirrored
+  about the middle between them. The Miller capacitors (0.6 pF) and the sense capacitors
+  (0.2 pF) above are mirrored in the same way, each Miller capacitor over its own half.
+
+Every dummy finger has its four terminals on vss (nfets) or vdd (pfets). The first-stage
+nodes n1p and n1m reach only the three channels next to their rows, joined by short met3
+links at the nulling resistors, with a quiet net and an empty track between them in every
+channel, because their wiring capacitance forms a pole with the nulling resistor near the
+filter loop's unity-gain frequency (design failures, section 18.4). The other nets of more
+than one channel and the ports run up met3 trunks at the left side, where every port is
+labelled, and vdd and vss are 2 um rails. The CMFB senses the outputs through pins of its
+own (vsp and vsm), which the lpf joins to vop and vom, so that the loop bench breaks both
+loops at the outputs of the extraction. Magic extracts 893.7 fF of wiring.
+
+The op-amp passes KLayout's and Magic's DRC, LVS with netgen (43 devices and 10 ports), its
+LEF check and its row at every corner (``signoff run signoff/opamp_fd.toml``). The row's bench
+is the macro's loop bench with the bias block, the capacitor array and the banks as
+schematics. The table below compares the op-amp's figures on its schematic and on its
+extraction, both in the macro's benches beside the extracted rbank_core and cap_core. The
+schematic's figures come from the CI run of commit 9cde90a and the extraction's from the CI
+run of commit 2863a97. The DC gain and the unity-gain frequency are read at code 32, the
+phase margins are the worst of codes 0, 32 and 63, the THD is the worse of codes 0 and 63,
+the power is the op-amp's own supply current in the loop bench times the corner's supply,
+and the noise is run at tt only, where the specification gives it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic
+     - tt, extracted
+     - slow, schematic
+     - slow, extracted
+     - fast, schematic
+     - fast, extracted
+   * - DC gain (dB)
+     - 59.46
+     - 59.46
+     - 60.21
+     - 60.21
+     - 57.55
+     - 57.55
+   * - Unity-gain frequency in the filter (MHz)
+     - 172.1
+     - 160.3
+     - 129.1
+     - 121.3
+     - 223.3
+     - 206.2
+   * - Phase margin, filter loop (deg)
+     - 63.26
+     - 59.89
+     - 66.51
+     - 63.29
+     - 60.22
+     - 56.85
+   * - Phase margin, CMFB loop (deg)
+     - 61.15
+     - 58.88
+     - 60.98
+     - 59.20
+     - 60.92
+     - 58.24
+   * - THD at 100 kHz, 1.2 Vpp (dBc)
+     - -88.94
+     - -88.99
+     - -83.10
+     - -83.15
+     - -92.80
+     - -92.84
+   * - Output noise to 1 MHz (uV)
+     - 41.29
+     - 41.30
+     - not run
+     - not run
+     - not run
+     - not run
+   * - Power (mW)
+     - 1.451
+     - 1.451
+     - 0.889
+     - 0.889
+     - 2.355
+     - 2.355
+
+.. image:: opamp_fd_layout.png
+
+8.4 LEF views
 -------------
 
 ``make lef`` writes a LEF abstract of each drawn block from its GDS with Magic's ``lef
 write -hide`` (tools/lef_write.tcl). Each labelled port becomes a pin on its drawn pin shape,
 in the schematic's port order, and every other shape lies under an obstruction. The code
-lines of rbank_core are inputs, vdd its power and vss the ground of each block, and every
-other port is an analog inout. The lef check of each block's configuration judges the
+lines of rbank_core and the op-amp's pd are inputs, vdd the power of rbank_core and
+opamp_fd, vss the ground of each block, and every other port is an analog inout. The lef check of each block's configuration judges the
 abstract against the layout.
 
 9. Open items
@@ -398,11 +517,6 @@ the 6-bit code (the crossings), or is a block or mode not built yet.
      - Eight folded-cascode input stages on the bias block's current each missed a
        comparator row (design failures, sections 9.4 and 12). The macro keeps three
        resistor-loaded stages, which meet every comparator row.
-   * - Drawn op-amp (design review, case M3)
-     - not drawn
-     - locked row ``pm_filter_extracted``
-     - The op-amp is simulated as its schematic with estimated wire loads. It is the next
-       block to be drawn.
    * - Background retune and range flag (design review, cases M4 and M10)
      - not built
      - none in the specification

@@ -1,4 +1,4 @@
-.. Written by tools/datasheet_plots.py from the CI run of commit 921101c. Do not edit.
+.. Written by tools/datasheet_plots.py from the CI run of commit 2863a97. Do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -14,7 +14,7 @@
    * - Main function at typical: tuned cutoff error, whole macro
      - at least -3, at most 3
      - %
-     - -0.2112
+     - -0.2127
      - 
      - 
      - 
@@ -22,9 +22,9 @@
    * - Main function at every corner: tuned cutoff error, whole macro
      - at least -3, at most 3
      - %
-     - -0.2112
-     - -0.3576
-     - -0.4637
+     - -0.2127
+     - -0.3574
+     - -0.4665
      - 
      - transistors
    * - Cutoff within 3% of 1 MHz after tuning, every corner with mismatch
@@ -33,7 +33,7 @@
      - 
      - 
      - 
-     - -0.4598 (fast sample 1); -0.4706 (fast sample 2); -0.5818 (fast sample 3); -0.5438 (fast sample 4); -0.4178 (fast sample 5); -0.2733 (slow sample 1); -0.358 (slow sample 2); 0.3344 (slow sample 3); -0.3472 (slow sample 4); 0.1196 (slow sample 5); -0.2082 (tt sample 1); -0.1878 (tt sample 2); -0.3123 (tt sample 3); -0.2796 (tt sample 4); -0.3614 (tt sample 5)
+     - -0.3277 (fast sample 1); -0.5065 (fast sample 2); -0.4984 (fast sample 3); -0.3108 (fast sample 4); -0.4643 (fast sample 5); -0.15 (slow sample 1); -0.437 (slow sample 2); 0.1703 (slow sample 3); 0.5825 (slow sample 4); 0.3851 (slow sample 5); -0.0271 (tt sample 1); -0.1448 (tt sample 2); -0.2981 (tt sample 3); -0.0152 (tt sample 4); -0.3539 (tt sample 5)
      - transistors
    * - Stretch: cutoff within 1.5% after tuning
      - at least -1.5, at most 1.5
@@ -41,7 +41,7 @@
      - 
      - 
      - 
-     - -0.4598 (fast sample 1); -0.4706 (fast sample 2); -0.5818 (fast sample 3); -0.5438 (fast sample 4); -0.4178 (fast sample 5); -0.2733 (slow sample 1); -0.358 (slow sample 2); 0.3344 (slow sample 3); -0.3472 (slow sample 4); 0.1196 (slow sample 5); -0.2082 (tt sample 1); -0.1878 (tt sample 2); -0.3123 (tt sample 3); -0.2796 (tt sample 4); -0.3614 (tt sample 5)
+     - -0.3277 (fast sample 1); -0.5065 (fast sample 2); -0.4984 (fast sample 3); -0.3108 (fast sample 4); -0.4643 (fast sample 5); -0.15 (slow sample 1); -0.437 (slow sample 2); 0.1703 (slow sample 3); 0.5825 (slow sample 4); 0.3851 (slow sample 5); -0.0271 (tt sample 1); -0.1448 (tt sample 2); -0.2981 (tt sample 3); -0.0152 (tt sample 4); -0.3539 (tt sample 5)
      - transistors
    * - Wake-up to ready from an 8 MHz reference
      - at most 20
@@ -54,23 +54,23 @@
    * - THD at 100 kHz, 1.2 Vpp differential output
      - at most -60
      - dBc
-     - -88.94
-     - -83.1
-     - -92.8
+     - -88.99
+     - -83.15
+     - -92.84
      - 
      - transistors
    * - Stretch: THD at 100 kHz, 1.2 Vpp differential output
      - at most -70
      - dBc
-     - -88.94
-     - -83.1
-     - -92.8
+     - -88.99
+     - -83.15
+     - -92.84
      - 
      - transistors
    * - Output noise integrated to 1 MHz, from .noise
      - at most 150
      - uV
-     - 41.29
+     - 41.3
      - 
      - 
      - 
@@ -78,17 +78,17 @@
    * - Phase margin of the filter loop
      - at least 55
      - deg
-     - 63.26
-     - 66.51
-     - 60.22
+     - 59.89
+     - 63.29
+     - 56.85
      - 
      - transistors
    * - Phase margin of the common-mode feedback loop
      - at least 50
      - deg
-     - 61.15
-     - 60.98
-     - 60.92
+     - 58.88
+     - 59.2
+     - 58.24
      - 
      - transistors
    * - Active power, both supplies
@@ -104,7 +104,7 @@
      - uA
      - 
      - 
-     - 0.7499
+     - 0.7498
      - 
      - transistors
    * - Bias start-up from a dead state, within the wake-up time
@@ -134,9 +134,9 @@
    * - Model cutoff against transistors at the same corner and code
      - at least -1, at most 1
      - %
-     - -0.2857
-     - -0.2988
-     - -0.1169
+     - -0.2896
+     - -0.3058
+     - -0.1188
      - 
      - model against transistors
    * - Self-checking bench of the tuning logic, failures
@@ -190,7 +190,7 @@
    * - Replica crossing time times lpf cutoff over all 64 codes, peak to peak, -3 dB from DC (DR4)
      - at most 0.6
      - %
-     - 1.512
+     - 1.514
      - 
      - 
      - 
@@ -201,14 +201,14 @@
      - 
      - 
      - 
-     - 0.4255 (tt use=1)
+     - 0.4246 (tt use=1)
      - transistors
    * - Tuned cutoff after both supplies ramp over 20 us with pd held low (DR1)
      - at least -3, at most 3
      - %
-     - -0.2112
-     - -0.3586
-     - -0.4637
+     - -0.2127
+     - -0.3584
+     - -0.4665
      - 
      - transistors
    * - Tuned cutoff with vddd rising last, and after a dip on vddd alone (R2)
@@ -217,7 +217,7 @@
      - 
      - 
      - 
-     - -0.2112 (tt order=1); -0.2112 (tt order=2)
+     - -0.2127 (tt order=1); -0.2128 (tt order=2)
      - transistors
    * - Tuned cutoff after both supplies stall at 1.56 V through the tuning and then rise to 1.62 V
      - at least -3, at most 3
@@ -225,7 +225,7 @@
      - 
      - 
      - 
-     - -0.3576 (slow order=3)
+     - -0.3573 (slow order=3)
      - transistors
    * - Tuned cutoff after both supplies ramp over 20 us, vdda at 1.98 V and vddd at 1.62 V (M6)
      - at least -3, at most 3
@@ -233,7 +233,7 @@
      - 
      - 
      - 
-     - -0.464 (fast vddd=1.62)
+     - -0.4668 (fast vddd=1.62)
      - transistors
    * - Falls of ready after a 100 mV, 50 ns dip on vddd once tuned (M6)
      - at most 0
@@ -257,7 +257,7 @@
      - 
      - 
      - 
-     - -0.2112 (tt pulse=1)
+     - -0.2128 (tt pulse=1)
      - transistors
    * - Rises of ready over the run with pd raised for 1 us in the third SAR period: one complete tuning
      - at least 1, at most 1
@@ -319,7 +319,7 @@
      - none
      - mW
      - 1.529
-     - 0.9381
+     - 0.9379
      - 2.48
      - 
      - transistors
@@ -398,9 +398,9 @@
    * - Op-amp output common mode within 50 mV of vdda/2 after pd falls (L1)
      - at most 3
      - us
-     - 0.1673
-     - 0.3145
-     - 0.1046
+     - 0.1767
+     - 0.4815
+     - 0.1002
      - 
      - transistors
    * - Model's final code against the transistors' code (R4)

@@ -1434,3 +1434,15 @@ benches/opamp_loop.sp, includes the three schematics itself ahead of the macro's
 bench. The row then read 64.97 deg at tt (``signoff sim signoff/opamp_fd.toml loop
 --corner tt``) and held at every corner, at 61.69 deg at fast (``signoff run
 signoff/opamp_fd.toml``, SIGNOFF PASS).
+
+19.6 Configurations side by side
+--------------------------------
+
+With the op-amp's configuration added, ``.ci/run`` on a clean clone took 1863 s (commit
+b59e447), against 1530 s before, with the four configurations run one after another. Run
+side by side (commit 2863a97) it took 1965 s, since the macro's benches already keep every
+core busy and its spec stage grew from 1514 s to 1739 s. The three drawn blocks'
+configurations now run side by side, and the macro's after them. In the same hour the tune
+bench alone took 173 s at tt with the op-amp extracted and 178 s with its schematic, three
+runs started together (``signoff sim signoff/orchid_tune.toml tune --corner tt --at
+pulse=0``), so the extraction itself does not slow the macro's benches.

@@ -44,62 +44,63 @@ stock flow.
 ## Results
 
 The tables below are the specification tables that `.ci/run` (`make check`) wrote to
-`build/signoff/NAME/spec/table.md` for orchid_tune, rbank_core and cap_core on a clean clone
-of commit 921101c with an empty HOME; the whole run took 27 minutes on 8 cores.
+`build/signoff/NAME/spec/table.md` for orchid_tune, rbank_core, cap_core and opamp_fd on a
+clean clone of commit 2863a97 with an empty HOME; the whole run took 33 minutes on 8 cores.
 Every analog figure comes from transistor-level ngspice runs at the corners tt (1.8 V, 27 C),
 slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C), with five
 mismatch samples at each corner for the cutoff. The benches of the macro simulate the drawn
-and extracted rbank_core and cap_core with the other blocks as schematics (see below), which
-the table calls "on the schematic". The model rows compare the real-number model, fitted to
-block runs at the corner, with the macro's own tuning on the same netlists in the same run.
-The logic rows come from the logic bench in Icarus and the stock OpenROAD flow. rbank_core
-and cap_core each passed DRC, LVS, extraction, their LEF check and their row in the same run
-(`SIGNOFF PASS rbank_core`, `SIGNOFF PASS cap_core`). Rows that are not met stand in
-`signoff/pending` with their reasons, so the macro's configuration ends with
-`SIGNOFF OPEN`. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same
-figures with the operation, the drift and the open items.
+and extracted rbank_core, cap_core and opamp_fd with the other blocks as schematics (see
+below), which the table calls "on the schematic". The model rows compare the real-number
+model, fitted to block runs at the corner, with the macro's own tuning on the same netlists
+in the same run. The logic rows come from the logic bench in Icarus and the stock OpenROAD
+flow. rbank_core, cap_core and opamp_fd each passed DRC, LVS, extraction, their LEF check
+and their row in the same run (`SIGNOFF PASS rbank_core`, `SIGNOFF PASS cap_core`,
+`SIGNOFF PASS opamp_fd`). Rows that are not met stand in `signoff/pending` with their
+reasons, so the macro's configuration ends with `SIGNOFF OPEN`. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the same figures with the operation, the
+drift and the open items.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: tuned cutoff error, whole macro | at least -3, at most 3 | -0.2112 | % | tt | -0.2112 | -0.2112 | met on the schematic |
-| Main function at every corner: tuned cutoff error, whole macro | at least -3, at most 3 | -0.4637 | % | fast | -0.4637 | -0.2112 | met on the schematic |
-| Cutoff within 3% of 1 MHz after tuning, every corner with mismatch | at least -3, at most 3 | -0.5818 | % | fast sample 3 | -0.5818 | 0.3344 | met on the schematic |
-| Stretch: cutoff within 1.5% after tuning | at least -1.5, at most 1.5 | -0.5818 | % | fast sample 3 | -0.5818 | 0.3344 | met on the schematic (stretch) |
+| Main function at typical: tuned cutoff error, whole macro | at least -3, at most 3 | -0.2127 | % | tt | -0.2127 | -0.2127 | met on the schematic |
+| Main function at every corner: tuned cutoff error, whole macro | at least -3, at most 3 | -0.4665 | % | fast | -0.4665 | -0.2127 | met on the schematic |
+| Cutoff within 3% of 1 MHz after tuning, every corner with mismatch | at least -3, at most 3 | 0.5825 | % | slow sample 4 | -0.5065 | 0.5825 | met on the schematic |
+| Stretch: cutoff within 1.5% after tuning | at least -1.5, at most 1.5 | 0.5825 | % | slow sample 4 | -0.5065 | 0.5825 | met on the schematic (stretch) |
 | Wake-up to ready from an 8 MHz reference | at most 20 | 12.503 | us | slow | 10.627 | 12.503 | met on the schematic |
-| THD at 100 kHz, 1.2 Vpp differential output | at most -60 | -83.095 | dBc | slow | -92.804 | -83.095 | met on the schematic |
-| Stretch: THD at 100 kHz, 1.2 Vpp differential output | at most -70 | -83.095 | dBc | slow | -92.804 | -83.095 | met on the schematic (stretch) |
-| Output noise integrated to 1 MHz, from .noise | at most 150 | 41.294 | uV | tt | 41.294 | 41.294 | met on the schematic |
-| Phase margin of the filter loop | at least 55 | 60.223 | deg | fast | 60.223 | 66.511 | met on the schematic |
-| Phase margin of the common-mode feedback loop | at least 50 | 60.916 | deg | fast | 60.916 | 61.151 | met on the schematic |
-| Active power, both supplies | at most 3 | 2.7464 | mW | tt | 2.7464 | 2.7464 | met on the schematic |
-| Power-down current of the analog blocks | at most 2 | 0.74987 | uA | fast | 0.74987 | 0.74987 | met on the schematic |
+| THD at 100 kHz, 1.2 Vpp differential output | at most -60 | -83.149 | dBc | slow | -92.844 | -83.149 | met on the schematic |
+| Stretch: THD at 100 kHz, 1.2 Vpp differential output | at most -70 | -83.149 | dBc | slow | -92.844 | -83.149 | met on the schematic (stretch) |
+| Output noise integrated to 1 MHz, from .noise | at most 150 | 41.299 | uV | tt | 41.299 | 41.299 | met on the schematic |
+| Phase margin of the filter loop | at least 55 | 56.852 | deg | fast | 56.852 | 63.286 | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 50 | 58.238 | deg | fast | 58.238 | 59.2 | met on the schematic |
+| Active power, both supplies | at most 3 | 2.746 | mW | tt | 2.746 | 2.746 | met on the schematic |
+| Power-down current of the analog blocks | at most 2 | 0.74979 | uA | fast | 0.74979 | 0.74979 | met on the schematic |
 | Bias start-up from a dead state, within the wake-up time | at most 20 | 3.8537 | us | slow | 1.9403 | 3.8537 | met on the schematic |
 | Bank conductance span, at least 1.25/0.75 (RC product +-25%) | at least 1.6667 | 1.7133 |  | slow | 1.7133 | 1.7149 | met |
 | Largest step of the bank in RC product | at most 1.2 | 1.1348 | % | fast | 1.1332 | 1.1348 | met |
-| Model cutoff against transistors at the same corner and code | at least -1, at most 1 | -0.2988 | % | slow | -0.2988 | -0.1169 | met on the schematic |
+| Model cutoff against transistors at the same corner and code | at least -1, at most 1 | -0.3058 | % | slow | -0.3058 | -0.1188 | met on the schematic |
 | Self-checking bench of the tuning logic, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routed logic, router violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast, 5% derate | at least 0 | 97.266 | ns | tt | 97.266 | 97.266 | met |
 | Worst hold slack, slow and fast, 5% derate | at least 0 | 0.1175 | ns | tt | 0.1175 | 0.1175 | met |
 | Logic leakage at the fast corner, from Liberty | no limit | 1917.9 | nW | tt | 1917.9 | 1917.9 | measured (stretch) |
-| Replica crossing time times lpf cutoff over all 64 codes, peak to peak, -3 dB from DC (DR4) | at most 0.6 | 1.5122 | % | tt | 1.5122 | 1.5122 | missed on the schematic |
-| Replica crossing time times lpf cutoff, capacitors scaled to 1 MHz at each code, peak to peak (L7, L8) | at most 0.6 | 0.4255 | % | tt use=1 | 0.4255 | 0.4255 | met on the schematic |
-| Tuned cutoff after both supplies ramp over 20 us with pd held low (DR1) | at least -3, at most 3 | -0.4637 | % | fast | -0.4637 | -0.2112 | met on the schematic |
-| Tuned cutoff with vddd rising last, and after a dip on vddd alone (R2) | at least -3, at most 3 | -0.2112 | % | tt order=1 | -0.2112 | -0.2112 | met on the schematic |
-| Tuned cutoff after both supplies stall at 1.56 V through the tuning and then rise to 1.62 V | at least -3, at most 3 | -0.3576 | % | slow order=3 | -0.3576 | -0.3576 | met on the schematic |
-| Tuned cutoff after both supplies ramp over 20 us, vdda at 1.98 V and vddd at 1.62 V (M6) | at least -3, at most 3 | -0.464 | % | fast vddd=1.62 | -0.464 | -0.464 | met on the schematic |
+| Replica crossing time times lpf cutoff over all 64 codes, peak to peak, -3 dB from DC (DR4) | at most 0.6 | 1.5145 | % | tt | 1.5145 | 1.5145 | missed on the schematic |
+| Replica crossing time times lpf cutoff, capacitors scaled to 1 MHz at each code, peak to peak (L7, L8) | at most 0.6 | 0.4246 | % | tt use=1 | 0.4246 | 0.4246 | met on the schematic |
+| Tuned cutoff after both supplies ramp over 20 us with pd held low (DR1) | at least -3, at most 3 | -0.4665 | % | fast | -0.4665 | -0.2127 | met on the schematic |
+| Tuned cutoff with vddd rising last, and after a dip on vddd alone (R2) | at least -3, at most 3 | -0.2128 | % | tt order=2 | -0.2128 | -0.2127 | met on the schematic |
+| Tuned cutoff after both supplies stall at 1.56 V through the tuning and then rise to 1.62 V | at least -3, at most 3 | -0.3573 | % | slow order=3 | -0.3573 | -0.3573 | met on the schematic |
+| Tuned cutoff after both supplies ramp over 20 us, vdda at 1.98 V and vddd at 1.62 V (M6) | at least -3, at most 3 | -0.4668 | % | fast vddd=1.62 | -0.4668 | -0.4668 | met on the schematic |
 | Falls of ready after a 100 mV, 50 ns dip on vddd once tuned (M6) | at most 0 | 0 |  | fast order=4 vddd=1.62 | 0 | 0 | met on the schematic |
 | Code after a 100 mV, 50 ns dip on vddd minus the code before (M6) | at least 0, at most 0 | 0 |  | fast order=4 vddd=1.62 | 0 | 0 | met on the schematic |
-| Tuned cutoff after pd is raised for 1 us in the third SAR period, wake-up counted from its fall | at least -3, at most 3 | -0.2112 | % | tt pulse=1 | -0.2112 | -0.2112 | met on the schematic |
+| Tuned cutoff after pd is raised for 1 us in the third SAR period, wake-up counted from its fall | at least -3, at most 3 | -0.2128 | % | tt pulse=1 | -0.2128 | -0.2128 | met on the schematic |
 | Rises of ready over the run with pd raised for 1 us in the third SAR period: one complete tuning | at least 1, at most 1 | 1 |  | tt pulse=1 | 1 | 1 | met on the schematic |
 | Comparator delay on the replica ramp, on the bias block's current, shift from its typical value (DR3) | at least -1.5, at most 1.5 | 0.638 | ns | slow | -0.296 | 0.638 | met on the schematic |
 | Comparator delay shift with both supplies at 1.45 V | at least -1.5, at most 1.5 | 1.013 | ns | slow vdd=1.45 vddd=1.45 | 1.013 | 1.013 | met on the schematic |
 | Comparator input offset, 3 sigma on both sides of the mean (DR3) | at least -1.5, at most 1.5 | 1.1535 | mV | tt, 3sigma of 30 samples | -0.96571 | 1.1535 | met on the schematic |
 | Change of vhalf from the release to the crossing in the first deciding period, after the 4 us settle (DR9) | at most 1 | 0.3074 | mV | slow | 0.0493 | 0.3074 | met on the schematic |
 | Change of vhalf over a charge phase with both supplies at 1.45 V | at most 1 | 0.3813 | mV | slow vdd=1.45 vddd=1.45 | 0.3813 | 0.3813 | met on the schematic |
-| Power while tuning, both supplies, no limit at slow and fast | no limit | 2.7464 | mW | tt | 1.8771 | 4.1041 | measured on the schematic (stretch) |
-| Power after ready, both supplies, no limit at slow and fast | no limit | 1.5291 | mW | tt | 0.93811 | 2.48 | measured on the schematic (stretch) |
+| Power while tuning, both supplies, no limit at slow and fast | no limit | 2.746 | mW | tt | 1.8769 | 4.1036 | measured on the schematic (stretch) |
+| Power after ready, both supplies, no limit at slow and fast | no limit | 1.5287 | mW | tt | 0.93786 | 2.4796 | measured on the schematic (stretch) |
 | Rising threshold of the vdda monitor, mean plus 3 sigma, vddd at either end (M6) | at most 1.59 | 1.5662 | V | tt v_other=1.98, 3sigma of 30 samples | 1.5064 | 1.5662 | met on the schematic |
 | Rising threshold of the vddd monitor, mean plus 3 sigma, vdda at either end (M6) | at most 1.59 | 1.5656 | V | tt v_other=1.98, 3sigma of 30 samples | 1.5172 | 1.5656 | met on the schematic |
 | Falling threshold of the vdda monitor, mean minus 3 sigma, vddd at either end (M6) | at least 1.45 | 1.4757 | V | fast v_other=1.98, 3sigma of 30 samples | 1.4757 | 1.5427 | met on the schematic |
@@ -109,7 +110,7 @@ figures with the operation, the drift and the open items.
 | Falling threshold of the vdda monitor, nominal sample, vddd at either end (M6) | at least 1.45 | 1.5129 | V | slow v_other=1.62 | 1.5129 | 1.519 | met on the schematic |
 | Falling threshold of the vddd monitor, nominal sample, vdda at either end (M6) | at least 1.45 | 1.5176 | V | slow v_other=1.62 | 1.5176 | 1.5287 | met on the schematic |
 | Falls of bias_ok after a 100 mV, 50 ns dip on vddd at 1.62 V and on vdda (M6) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Op-amp output common mode within 50 mV of vdda/2 after pd falls (L1) | at most 3 | 0.31452 | us | slow | 0.10458 | 0.31452 | met on the schematic |
+| Op-amp output common mode within 50 mV of vdda/2 after pd falls (L1) | at most 3 | 0.48149 | us | slow | 0.10023 | 0.48149 | met on the schematic |
 | Model's final code against the transistors' code (R4) | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 The drawn resistor-bank core on its own:
@@ -123,6 +124,12 @@ The drawn capacitor array on its own:
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Replica capacitance over the filter's, drawn and extracted, against the ratio of unit counts | at least -0.3, at most 0.3 | -0.084986 | % | fast | -0.084986 | -0.066878 | met |
+
+The drawn op-amp on its own, in the filter loop with the other blocks as schematics:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Phase margin of the filter loop with the op-amp drawn and extracted | at least 55 | 61.688 | deg | fast | 61.688 | 68.392 | met |
 
 ## Ports
 
@@ -151,7 +158,7 @@ make check    # unit tests, the logic test and signoff run on the four configura
 
 `make tune` builds what it needs (a Python virtual environment under build/, the logic, the
 drawn blocks and their extractions) and ends with one line. On the clean clone of commit
-921101c, after its `.ci/run`, it took 2.3 minutes and printed:
+2863a97, after its `.ci/run`, it took 3.5 minutes and printed:
 
 ```
 code 30, t_ready_us 11.38, fc_error_pct -0.21
@@ -161,9 +168,12 @@ code 30, t_ready_us 11.38, fc_error_pct -0.21
 in-use tracking at slow and fast, `make crossings` the crossing cases of
 `doc/crossings.rst`, `make drift` the model's warm-up drift and `make sweep` the model over
 the RC range into `doc/model_sweep.rst`. The in-use tracking, which CI runs at tt only, read
-0.5287 % peak to peak at slow and 0.3596 % at fast against 0.6 % in `signoff sim
-signoff/orchid_tune.toml track --corner CORNER --at use=1` on the layout of commit 921101c
-(design failures, section 16.7). `make track-corners` and `make crossings` fail when their
+0.5281 % peak to peak at slow and 0.3588 % at fast against 0.6 % in `signoff sim
+signoff/orchid_tune.toml track --corner CORNER --at use=1` on commit 2863a97, with the
+op-amp drawn (design failures, section 16.7). On the same commit the loop bench at the seven
+crossing cases (`signoff sim crossings/crossings.toml loop --corner CASES`) read both phase
+margins above their limits, the least 56.48 deg for the filter loop and 52.63 deg for the
+CMFB loop, both at passives_low. `make track-corners` and `make crossings` fail when their
 signoff run fails or misses a row, and `make crossings` writes its table first, so it fails
 while the crossing cases listed in `signoff/pending` miss their rows.
 
@@ -227,6 +237,21 @@ on its top plate, because Magic counts met4 over a bottom plate as capacitance b
 plates, and an identical cross scales every capacitor alike.
 
 ![cap_core](doc/cap_core_layout.png)
+
+The op-amp (`make layout`, layout/opamp_fd.py) is drawn in seven rows of transistors and one
+row of resistors, each transistor row in its own tap ring, with the Miller and sense MIMs
+above. It measures 90.5 um by 141.1 um (12,771 um2). The input pair is six ABBA groups
+with dummy fingers at both ends, the CMFB's error pair four SRRS groups, the second-stage
+sources eight ABBA groups and the sinks seven ABBA groups and one AB group, and the CMFB's
+diodes sit in the middle of the first-stage loads. The nulling resistors stand at the two
+ends of the resistor row and the sense and reference resistors are mirrored between them.
+The first-stage nodes reach only the three channels next to their rows, with a quiet net
+between them, because their wiring capacitance forms a pole with the nulling resistor near
+the filter loop's unity-gain frequency. The CMFB senses the outputs through pins of its own
+(vsp, vsm), which the lpf joins to the outputs, so that the loop bench breaks both loops at
+the outputs of the extraction.
+
+![opamp_fd](doc/opamp_fd_layout.png)
 
 `make lef` writes the LEF abstract of each drawn block (build/lef/CELL.lef) from its GDS
 with Magic's `lef write -hide` (tools/lef_write.tcl). Each labelled port becomes a pin on
