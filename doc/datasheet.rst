@@ -149,12 +149,12 @@ cap_core and opamp_fd with the other blocks as schematics, "transistors, core al
 "model against transistors" the real-number model, fitted to block runs at the corner,
 against the macro's tuning on transistors in the same run, "RTL in Icarus, on the model" the
 logic bench, and "routed logic, stock flow" the flow bench of tune_ctrl. Every figure comes from the CI run
-of commit 2863a97 (``.ci/run`` on a clean clone with an empty HOME).
+of commit 7eeac58 (``.ci/run`` on a clean clone with an empty HOME).
 
 .. include:: datasheet_figures.rst
 
 The tuned cutoff error at each corner, nominal and with five mismatch samples, is shown
-below (CI run of commit 2863a97).
+below (CI run of commit 7eeac58).
 
 .. image:: cutoff_error.png
 
@@ -263,7 +263,7 @@ whose locked row judges the block alone. Every bench of the macro simulates the 
 extractions. The replica's switch and divider, the comparator and the bias block are not
 drawn yet, so the area of the macro is not known. The table below gives each drawn block's
 area (the bounding box of its cell) and what its row reads, from the CI run of commit
-2863a97.
+7eeac58.
 
 .. list-table::
    :header-rows: 1
@@ -404,15 +404,17 @@ filter loop's unity-gain frequency (design failures, section 18.4). The other ne
 than one channel and the ports run up met3 trunks at the left side, where every port is
 labelled, and vdd and vss are 2 um rails. The CMFB senses the outputs through pins of its
 own (vsp and vsm), which the lpf joins to vop and vom, so that the loop bench breaks both
-loops at the outputs of the extraction. Magic extracts 893.7 fF of wiring.
+loops at the outputs of the extraction. Magic extracts 893.7 fF of wiring (CI run of
+commit 7eeac58).
 
-The op-amp passes KLayout's and Magic's DRC, LVS with netgen (43 devices and 10 ports), its
-LEF check and its row at every corner (``signoff run signoff/opamp_fd.toml``). The row's bench
+The op-amp passes KLayout's and Magic's DRC, LVS with netgen (53 devices as netgen counts
+them, and 10 ports), its LEF check and its row at every corner (``signoff run
+signoff/opamp_fd.toml``). The row's bench
 is the macro's loop bench with the bias block, the capacitor array and the banks as
 schematics. The table below compares the op-amp's figures on its schematic and on its
 extraction, both in the macro's benches beside the extracted rbank_core and cap_core. The
 schematic's figures come from the CI run of commit 9cde90a and the extraction's from the CI
-run of commit 2863a97. The DC gain and the unity-gain frequency are read at code 32, the
+run of commit 7eeac58. The DC gain and the unity-gain frequency are read at code 32, the
 phase margins are the worst of codes 0, 32 and 63, the THD is the worse of codes 0 and 63,
 the power is the op-amp's own supply current in the loop bench times the corner's supply,
 and the noise is run at tt only, where the specification gives it.

@@ -1,4 +1,4 @@
-.. Written by tools/datasheet_plots.py from the CI run of commit 2863a97. Do not edit.
+.. Written by tools/datasheet_plots.py from the CI run of commit 7eeac58. Do not edit.
 
 .. list-table::
    :header-rows: 1

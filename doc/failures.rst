@@ -1442,7 +1442,10 @@ With the op-amp's configuration added, ``.ci/run`` on a clean clone took 1863 s 
 b59e447), against 1530 s before, with the four configurations run one after another. Run
 side by side (commit 2863a97) it took 1965 s, since the macro's benches already keep every
 core busy and its spec stage grew from 1514 s to 1739 s. The three drawn blocks'
-configurations now run side by side, and the macro's after them. In the same hour the tune
-bench alone took 173 s at tt with the op-amp extracted and 178 s with its schematic, three
-runs started together (``signoff sim signoff/orchid_tune.toml tune --corner tt --at
-pulse=0``), so the extraction itself does not slow the macro's benches.
+configurations now run side by side, and the macro's after them. That run (commit 7eeac58)
+took 1968 s, with the macro's spec stage at 1634 s against 1514 s for the same benches on
+commit b59e447, so the time varies by about two minutes from run to run and stays above
+30 minutes. In the same hour the tune bench alone took 173 s at tt with the op-amp
+extracted and 178 s with its schematic, three runs started together (``signoff sim
+signoff/orchid_tune.toml tune --corner tt --at pulse=0``), so the extraction itself does not
+slow the macro's benches.

@@ -45,7 +45,8 @@ stock flow.
 
 The tables below are the specification tables that `.ci/run` (`make check`) wrote to
 `build/signoff/NAME/spec/table.md` for orchid_tune, rbank_core, cap_core and opamp_fd on a
-clean clone of commit 2863a97 with an empty HOME; the whole run took 33 minutes on 8 cores.
+clean clone of commit 7eeac58 with an empty HOME; the whole run took 33 minutes on 8 cores
+(design failures, section 19.6).
 Every analog figure comes from transistor-level ngspice runs at the corners tt (1.8 V, 27 C),
 slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 105 C, low R and C), with five
 mismatch samples at each corner for the cutoff. The benches of the macro simulate the drawn
