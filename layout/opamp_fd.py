@@ -388,9 +388,9 @@ def capacitor(x, y, side, top_net, bottom_net, channel):
 # placement
 # ------------------------------------------------------------------------
 def place(heights, origin_y):
-    """Draws rows over their channels; returns row and channel positions."""
+    """Draws rows over their channels; returns the channels' positions."""
     y = origin_y
-    channel_y, sizes = [], []
+    channel_y = []
     for index, (kind, contents) in enumerate(ROWS):
         channel_y.append(y)
         y += heights.get(index, 2 * MARGIN)
@@ -398,14 +398,13 @@ def place(heights, origin_y):
             size = res_row(index, contents, 0.0, y)
         else:
             size = mos_row(index, kind, contents, 0.0, y)
-        sizes.append(size)
         y += size[1]
     channel_y.append(y)
     y += heights.get(len(ROWS), 2 * MARGIN) + 1.0
     x = 0.0
     for side, top_net, bottom_net in CAPS:
         x += capacitor(x, y, side, top_net, bottom_net, len(ROWS))
-    return channel_y, y + max(side for side, _, _ in CAPS)
+    return channel_y
 
 
 # ------------------------------------------------------------------------
@@ -481,7 +480,7 @@ def track_order(channel, nets, middle):
 
 
 # first pass: the nets that reach each channel
-first_y, _ = place({}, 0.0)
+first_y = place({}, 0.0)
 reach = {}
 for channel, net, _, _, _ in pins:
     reach.setdefault(channel, [])
@@ -492,7 +491,7 @@ heights = {c: 2 * MARGIN + TRACK * len(track_order(c, nets, first_y[c] + MARGIN)
 
 pins.clear()
 drawing = True
-channel_y, cell_top = place(heights, 0.0)
+channel_y = place(heights, 0.0)
 
 # ------------------------------------------------------------------------
 # channels and trunks
