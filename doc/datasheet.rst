@@ -63,11 +63,13 @@ The macro has the following ports.
      - Logic supply, same range, kept apart from the analog supply
    * - inp, inn
      - in
-     - Differential input, common mode vdda/2
+     - Differential input, common mode vdda/2, driven from a low-impedance source. The
+       cutoff figures of section 4 are the response from the pins. A source resistance adds
+       to the 4.7 kohm input resistor, which raises the cutoff and lowers the gain.
    * - outp, outn
      - out
      - Differential output, common mode vdda/2, 1.2 Vpp differential full scale, load
-       200 ohm and 2 pF per side
+       200 ohm in series with 2 pF to ground per side (an ADC's sampling network)
    * - clk_ref
      - in
      - 8 MHz reference clock
@@ -96,9 +98,15 @@ monitors (about 1.54 V at tt, at most 1.59 V at mean plus 3 sigma). bias_ok wait
 1.2 us before it rises and about 0.8 us before it falls, so a dip of 100 mV for 50 ns on
 either supply leaves it high. Once high, it holds down to the falling threshold (about
 1.52 V at tt, at least 1.45 V at mean less 3 sigma). tune_ctrl is held in reset while pd is high or
-bias_ok is low, so a supply that ramps with pd held low still gives one tuning, and no
-decision is taken on a dead comparator. The op-amp's outputs reach their common mode within
-0.31 us of pd falling at every corner (section 4).
+bias_ok is low, so the last tuning of a supply ramp with pd held low is made above the
+rising threshold. The op-amp's outputs reach their common mode within 0.48 us of pd
+falling at every corner (section 4).
+
+Far below the supply range the bandgap reference is out of regulation and the monitors read
+the supply as good, so bias_ok can rise there. On a slow supply ramp tune_ctrl can then be
+released before the supplies reach the rising threshold, and at 105 C with both supplies held
+far below the range bias_ok and ready rise. After a supply has fallen below the falling
+threshold, pd should be pulsed once both supplies are back in range.
 
 3.2 Tuning sequence
 -------------------
@@ -150,6 +158,10 @@ cap_core and opamp_fd with the other blocks as schematics, "transistors, core al
 against the macro's tuning on transistors in the same run, "RTL in Icarus, on the model" the
 logic bench, and "routed logic, stock flow" the flow bench of tune_ctrl. Every figure comes from the CI run
 of commit 7eeac58 (``.ci/run`` on a clean clone with an empty HOME).
+
+The benches load each output with 200 ohm in series with 2 pF to ground (section 2). The
+filter loop's phase margin holds with this load connected. With the outputs unloaded, or with
+a capacitance straight on the pins, it falls below 55 deg at tt and fast.
 
 .. include:: datasheet_figures.rst
 

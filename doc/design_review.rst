@@ -364,3 +364,62 @@ name their runs in the design failures (sections 12 to 14) and in the README's r
      - None needed: pd resets tune_ctrl at once and the wake-up restarts.
      - rows ``pd_pulse_cutoff`` and ``pd_pulse_ready`` (tune bench at tt, pd high for
        1 us in the third SAR period)
+
+6. Review of the fourth to sixth landings
+=========================================
+
+The fourth to sixth landings were read against the specification: the three drawn-block
+configurations, the monitor rows, the comparator, bias block, replica and top level, the
+compare bench, the layout pictures and the datasheet. The table gives each finding, its
+severity, the fix taken or the reason for none, and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The op-amp's own loop deck reads the bank and array schematics, so its row does not
+       read the macro's network, and the filter loop keeps less than 2 deg of margin at
+       fast (56.85 deg in the CI run of commit 7eeac58).
+     - high
+     - None yet.
+     - ``opamp_row_network`` in ``signoff/pending``; row ``pm_filter``
+   * - N2
+     - Datasheet figures and rules that no run makes: the op-amp's start, the largest tuned
+       error, the retune time, the error's slope beyond the range, the code at ready and a
+       retune edge during a tuning.
+     - medium
+     - The op-amp's start reads 0.48 us, as the row of the datasheet's section 4. The
+       others are not corrected yet.
+     - ``datasheet_rules`` in ``signoff/pending``; row ``opamp_start``
+   * - N3
+     - The routes between the drawn blocks carry no load in the top level.
+     - medium
+     - None yet.
+     - ``route_loads`` in ``signoff/pending``
+   * - N4
+     - CI time has no margin on a slower host.
+     - medium
+     - None yet.
+     - ``ci_time`` in ``signoff/pending``
+   * - N5
+     - Power-down with the supplies apart is not run.
+     - low
+     - None yet.
+     - ``powerdown_supplies_apart`` in ``signoff/pending``
+   * - N6
+     - The replica's discharge current returns through vssa, unseen with ideal supplies.
+     - low
+     - None yet, planned with the drawn replica.
+     - ``replica_ground_return`` in ``signoff/pending``
+   * - ports
+     - bias_ok rising far below the supply range, the output load and the input source
+       were left unstated.
+     - medium
+     - Stated in the datasheet's sections 2, 3.1 and 4 and the README's ports.
+     - no row binds below 1.62 V

@@ -140,8 +140,8 @@ The macro has the following ports.
 |---|---|---|
 | vdda, vssa | supply | Analog supply, 1.62 V to 1.98 V |
 | vddd, vssd | supply | Logic supply, same range |
-| inp, inn | in | Differential input, common mode vdda/2 |
-| outp, outn | out | Differential output, common mode vdda/2, 1.2 Vpp differential full scale, load 200 ohm and 2 pF per side |
+| inp, inn | in | Differential input, common mode vdda/2, driven from a low-impedance source. The cutoff figures under Results are the response from the pins. A source resistance adds to the 4.7 kohm input resistor, which raises the cutoff and lowers the gain. |
+| outp, outn | out | Differential output, common mode vdda/2, 1.2 Vpp differential full scale, load 200 ohm in series with 2 pF to ground per side (an ADC's sampling network) |
 | clk_ref | in | 8 MHz reference clock |
 | pd | in | Power-down, active high, asynchronous |
 | retune | in | Each rising edge starts one tuning without a power-down |
